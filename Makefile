@@ -1,0 +1,29 @@
+ROOT := $(CURDIR)
+BUILD := build
+
+.PHONY: all cosim test check sim-cal clean
+
+all: sim-cal
+
+cosim: $(BUILD)/crucal_cosim.so
+
+# vlnggen names its library after the first source ending in .v, so the .sv
+# sources leave a file called ".so", which is renamed here.
+$(BUILD)/crucal_cosim.so: rtl/crucal_cosim.sv rtl/crucal_sar.sv
+	rm -rf $(BUILD)/vlnggen && mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen $(ROOT)/rtl/crucal_cosim.sv $(ROOT)/rtl/crucal_sar.sv > vlnggen.log 2>&1
+	test -f $(BUILD)/vlnggen/.so || (tail -20 $(BUILD)/vlnggen/vlnggen.log; exit 1)
+	mv $(BUILD)/vlnggen/.so $@
+
+analog/crucal_carray.spice: analog/carray.py
+	python3 analog/carray.py
+
+sim-cal: cosim analog/crucal_carray.spice
+	signoff sim signoff/crucal.toml cal --corner tt
+
+test: cosim analog/crucal_carray.spice
+	python3 -m pytest -q tests
+	signoff run signoff/crucal.toml
+
+clean:
+	rm -rf $(BUILD)

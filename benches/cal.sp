@@ -1,0 +1,57 @@
+Crucal calibration: the whole converter counting the codes at the mid-scale boundary
+* The converter runs with its logic in Verilator; CAL_REQ arrives in the second
+* conversion and the run stops once the first count is stored. benches/calrun.py runs
+* this deck after benches/dac.sp on the same netlist and corner.
+
+.include $ROOT/benches/harness.sp
+.include $ROOT/benches/sar.sp
+.include $ROOT/analog/crucal_adc.spice
+.include $ROOT/analog/crucal_wires.spice
+Vripple vddd_rip 0 0
+
+* CONVERTER
+XADC vinp vinn vcm vdda vssa vddd vssd smp rst_top cal_en pump cmp_clk
++ up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_p cmp_n crucal_adc
+Vinp vinp_src 0 {vdd/2}
+Vinn vinn_src 0 {vdd/2}
+Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
+Rrst rst_src rst_n 50
+Vreq req_src 0 pwl(0 0 600n 0 600.2n {vddd})
+Rreq req_src cal_req 50
+Vload nmc_load 0 0
+Vnmc7 nmc_in7 0 0
+Vnmc6 nmc_in6 0 0
+Vnmc5 nmc_in5 0 0
+Vnmc4 nmc_in4 0 0
+Vnmc3 nmc_in3 0 0
+Vnmc2 nmc_in2 0 0
+Vnmc1 nmc_in1 0 0
+Vnmc0 nmc_in0 0 0
+
+.control
+set num_threads=1
+save v(total0) v(total1) v(total2) v(total3) v(count0) v(count1) v(count2) v(count3)
++ v(span0) v(span1) v(span2) v(span3) v(span4) v(span5) v(span6) v(span7) v(cal_fail)
++ v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10)
+* Stop once the first count is stored; a count needs well under 60 conversions.
+stop when v(total0) > 0.5
+tran 1n 30u
+
+* RECOVERED COUNT
+let last = length(time) - 1
+let stored = v(total0)[last] + 2*v(total1)[last] + 4*v(total2)[last] + 8*v(total3)[last]
+let count = v(count0)[last] + 2*v(count1)[last] + 4*v(count2)[last] + 8*v(count3)[last]
+let span = v(span0)[last] + 2*v(span1)[last] + 4*v(span2)[last] + 8*v(span3)[last]
++ + 16*v(span4)[last] + 32*v(span5)[last] + 64*v(span6)[last] + 128*v(span7)[last]
+let stop_us = time[last]*1e6
+echo "counts_stored = $&stored"
+echo "stop_us = $&stop_us"
+echo "conversions = $&span"
+* A count is only taken from a crossing within 40 conversions of the last reset.
+if stored > 0.5
+  if span < 40.5
+    echo "nmc_rec = $&count"
+  end
+end
+.endc
+.end

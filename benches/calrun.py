@@ -1,0 +1,68 @@
+"""Cal bench: the DAC's own count at mid-scale, then a calibration of the whole converter.
+
+Runs two decks on the netlist and corner that signoff gives: benches/dac.sp for the bit
+weights (and so the codes absent at the mid-scale boundary) and benches/cal.sp, where the
+converter calibrates with its logic in d_cosim until the first count is stored.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import daccodes  # noqa: E402
+
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header and netlist after its title line."""
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def simulate(name, deck, folder, header, netlist):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(compose(deck, header, netlist))
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if code != 0 or re.search(r"^\s*Error\b", text, flags=re.M):
+        raise RuntimeError(f"{name} simulation failed, see {log}")
+    return text
+
+
+def figure(text, name):
+    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+    if len(values) != 1:
+        raise ValueError(f"expected one '{name} = number' line, found {len(values)}")
+    return float(values[0])
+
+
+def result(weights_log, cal_log):
+    """Figures of the bench from the two logs; a missing count is an error."""
+    nmc_dac = daccodes.mid_gap(daccodes.read_weights(weights_log))
+    conversions = figure(cal_log, "conversions")
+    nmc_rec = figure(cal_log, "nmc_rec")
+    if abs(nmc_rec - round(nmc_rec)) > 0.01:
+        raise ValueError(f"recovered count {nmc_rec} is not an integer")
+    nmc_rec = round(nmc_rec)
+    return {"nmc_dac": nmc_dac, "nmc_rec": nmc_rec, "conversions": round(conversions),
+            "nmc_err": abs(nmc_rec - nmc_dac)}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    weights_log = simulate("weights", ROOT / "benches/dac.sp", folder, header, netlist)
+    cal_log = simulate("cal", ROOT / "benches/cal.sp", folder, header, netlist)
+    for name, value in result(weights_log, cal_log).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+Crucal convert bench: sixteen DC inputs through the whole converter, and its power
+* One conversion for each input of tests/cases/convert_dc.sp, with NMC_SUM preloaded.
+* Conversion m starts at 93.75 + 500 m ns; its input arrives 20 ns earlier and its
+* codes are read in the next cycle 0, where VALID is high.
+
+.include $ROOT/benches/harness.sp
+.include $ROOT/benches/sar.sp
+.include $ROOT/analog/crucal_adc.spice
+.include $ROOT/analog/crucal_wires.spice
+
+* CONVERTER
+XADC vinp vinn vcm vdda vssa vddd vssd smp rst_top cal_en pump cmp_clk
++ up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_p cmp_n crucal_adc
+Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
+Rrst rst_src rst_n 50
+Vreq cal_req 0 0
+
+* PRELOAD
+* NMC_SUM takes 54, eight times the designed count of 6.7, while NMC_LOAD is high.
+Vload load_src 0 pwl(0 0 150n 0 150.2n {vddd} 250n {vddd} 250.2n 0)
+Rload load_src nmc_load 50
+Vnmc7 nmc_in7 0 0
+Vnmc6 nmc_in6 0 0
+Vnmc5 nmc_in5 0 {vddd}
+Vnmc4 nmc_in4 0 {vddd}
+Vnmc3 nmc_in3 0 0
+Vnmc2 nmc_in2 0 {vddd}
+Vnmc1 nmc_in1 0 {vddd}
+Vnmc0 nmc_in0 0 0
+.include $ROOT/tests/cases/convert_dc.sp
+Vripple vddd_rip 0 0
+
+* INPUTS
+Vinp vinp_src 0 pwl(0 {vdd/2 + x0*vdd/992/2} 573.75n {vdd/2 + x0*vdd/992/2} 574.75n {vdd/2 + x1*vdd/992/2} 1073.75n {vdd/2 + x1*vdd/992/2} 1074.75n {vdd/2 + x2*vdd/992/2} 1573.75n {vdd/2 + x2*vdd/992/2}
++ 1574.75n {vdd/2 + x3*vdd/992/2} 2073.75n {vdd/2 + x3*vdd/992/2} 2074.75n {vdd/2 + x4*vdd/992/2} 2573.75n {vdd/2 + x4*vdd/992/2} 2574.75n {vdd/2 + x5*vdd/992/2} 3073.75n {vdd/2 + x5*vdd/992/2}
++ 3074.75n {vdd/2 + x6*vdd/992/2} 3573.75n {vdd/2 + x6*vdd/992/2} 3574.75n {vdd/2 + x7*vdd/992/2} 4073.75n {vdd/2 + x7*vdd/992/2} 4074.75n {vdd/2 + x8*vdd/992/2} 4573.75n {vdd/2 + x8*vdd/992/2}
++ 4574.75n {vdd/2 + x9*vdd/992/2} 5073.75n {vdd/2 + x9*vdd/992/2} 5074.75n {vdd/2 + x10*vdd/992/2} 5573.75n {vdd/2 + x10*vdd/992/2} 5574.75n {vdd/2 + x11*vdd/992/2} 6073.75n {vdd/2 + x11*vdd/992/2}
++ 6074.75n {vdd/2 + x12*vdd/992/2} 6573.75n {vdd/2 + x12*vdd/992/2} 6574.75n {vdd/2 + x13*vdd/992/2} 7073.75n {vdd/2 + x13*vdd/992/2} 7074.75n {vdd/2 + x14*vdd/992/2} 7573.75n {vdd/2 + x14*vdd/992/2}
++ 7574.75n {vdd/2 + x15*vdd/992/2})
+Vinn vinn_src 0 pwl(0 {vdd/2 - x0*vdd/992/2} 573.75n {vdd/2 - x0*vdd/992/2} 574.75n {vdd/2 - x1*vdd/992/2} 1073.75n {vdd/2 - x1*vdd/992/2} 1074.75n {vdd/2 - x2*vdd/992/2} 1573.75n {vdd/2 - x2*vdd/992/2}
++ 1574.75n {vdd/2 - x3*vdd/992/2} 2073.75n {vdd/2 - x3*vdd/992/2} 2074.75n {vdd/2 - x4*vdd/992/2} 2573.75n {vdd/2 - x4*vdd/992/2} 2574.75n {vdd/2 - x5*vdd/992/2} 3073.75n {vdd/2 - x5*vdd/992/2}
++ 3074.75n {vdd/2 - x6*vdd/992/2} 3573.75n {vdd/2 - x6*vdd/992/2} 3574.75n {vdd/2 - x7*vdd/992/2} 4073.75n {vdd/2 - x7*vdd/992/2} 4074.75n {vdd/2 - x8*vdd/992/2} 4573.75n {vdd/2 - x8*vdd/992/2}
++ 4574.75n {vdd/2 - x9*vdd/992/2} 5073.75n {vdd/2 - x9*vdd/992/2} 5074.75n {vdd/2 - x10*vdd/992/2} 5573.75n {vdd/2 - x10*vdd/992/2} 5574.75n {vdd/2 - x11*vdd/992/2} 6073.75n {vdd/2 - x11*vdd/992/2}
++ 6074.75n {vdd/2 - x12*vdd/992/2} 6573.75n {vdd/2 - x12*vdd/992/2} 6574.75n {vdd/2 - x13*vdd/992/2} 7073.75n {vdd/2 - x13*vdd/992/2} 7074.75n {vdd/2 - x14*vdd/992/2} 7573.75n {vdd/2 - x14*vdd/992/2}
++ 7574.75n {vdd/2 - x15*vdd/992/2})
+
+.control
+set num_threads=1
+save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src i(vdda_src) i(vcm_src)
+tran 1n 8.15u
+
+* CODES
+let m = 0
+while m < 16
+  let t_read = 593.75e-9 + 500e-9*m + 15e-9
+  let draw = 0
+  let dout = 0
+  let b = 0
+  while b < 11
+    meas tran level find v(draw$&b) at=$&t_read
+    let draw = draw + (level > 0.5) * 2^b
+    if b < 10
+      meas tran level find v(dout$&b) at=$&t_read
+      let dout = dout + (level > 0.5) * 2^b
+    end
+    let b = b + 1
+  end
+  echo "code_raw$&m = $&draw"
+  echo "code_out$&m = $&dout"
+  let m = m + 1
+end
+
+* POWER
+* VDDA and VCM over fifteen whole conversions
+meas tran i_vdda avg i(vdda_src) from=593.75n to=8093.75n
+meas tran i_vcm avg i(vcm_src) from=593.75n to=8093.75n
+let power = -(v(vdda_src)[0]*i_vdda + v(vcm_src)[0]*i_vcm)*1e6
+echo "power_uw = $&power"
+.endc
+.end

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who had only the
+specification and the plan, and a second set of cases was raised later from the same
+reading. Each row gives the failing case, its severity, the fix taken into the design
+and what covers it now. "Not covered yet" means that no run in the project shows it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Under Vcm-based switching the gaps sit only where K = D[10:6] changes. A
+       correction of 6 x D[10:5] gives 49 dB, and a per-boundary count over 63
+       boundaries reads 0 at every second one.
+     - blocker
+     - The count N is the gap at a K boundary and D_cal = D - N x K. The dac bench
+       counts, per 32-code region, the codes absent from its own 32.
+     - dac bench (mc_mean, mc_min, mid_gap)
+   * - R2
+     - A PMOS pump on TOPP lowers the code, so every delta is 0 or -1 and the
+       calibration ends in CAL_FAIL.
+     - blocker
+     - The pump drives TOPN, with an identical off device on TOPP.
+     - pump bench (step from TOPN - TOPP, so a wrong sign reads negative); cal bench
+   * - R3
+     - Comparator offset (sigma 2.4 to 3.4 mV) starts a quarter of the parts above the
+       boundary, 320 conversions from the next gap.
+     - major
+     - Reset conversions steer a signed start word until the reset code lies in 1014
+       to 1017, at most four times.
+     - Not covered yet: the logic bench with model offsets of +/-10 mV is not built.
+   * - R4
+     - 10-bit conversions cannot meet the 11-bit agreement row.
+     - major
+     - Every conversion resolves b0, DOUT rounds D_cal/2 half up, the DC inputs lie at
+       least 3 LSB11 from any gap.
+     - convert bench prints DRAW for the 16 inputs; the agree bench is not built yet.
+   * - R5
+     - The ripple bench reads an uncalibrated code on the mid-scale gap, and 4 MHz =
+       CLK/8 puts the same ripple phase on every decision.
+     - major
+     - NMC_LOAD presets NMC_SUM; the input sits half a 10-bit code above mid-scale.
+     - ripple bench (preload, input, phase walk of case S3)
+   * - R6
+     - The detection rule had no sign, bounds or sequencing.
+     - major
+     - Signed delta, counts for 3 to 15, restart above 15, CAL_REQ taken in cycle 15,
+       VALID low while CAL_BUSY, RST_N clears CAL_EN and PUMP at once.
+     - Not covered yet: the logic bench and the Icarus reset test are not built.
+   * - R7
+     - The recovered count (delta - 1) and the fractional 31 - C_L/Ca are different
+       quantities, an error of 1.5.
+     - major
+     - nmc_dac is the integer count of absent codes at the crossed boundary, from
+       the same DAC netlist at the same corner.
+     - cal bench (nmc_dac from its reference copy, nmc_err)
+   * - R8
+     - 2 x 2 um units with 36 fF of C_PB spread Nmc from 2.57 to 4.16 over corners.
+     - major
+     - 3 x 3 um units, C_PB of 8 fF estimated in the wire loads, Ca re-sized from
+       the extraction once drawn.
+     - dac bench at every corner, on the schematic; the extraction is not drawn yet.
+   * - R9
+     - The settle bench read its error at the wrong instant.
+     - minor
+     - The error is read at the RST_TOP edge.
+     - settle bench
+   * - R10
+     - Pump leakage at ff/85 C (about 0.4 nA) rivals the pump charge.
+     - major
+     - Long-channel pump device behind a series switch that is off in normal mode.
+     - pump bench at ff (step_max_lsb); the leakage figure is printed there
+   * - R11
+     - The CPU time was near CI's limit on two cores.
+     - minor
+     - The pump bench pulses a static DAC, the dac bench steps weights without the
+       logic, each run stays under 15 min.
+     - CI wall time, recorded for each landing
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With every plate sampling, a full-scale input drives the LSB top node about
+       0.6 V past a rail, where the reset switches conduct.
+     - major
+     - Only the MSB plates sample; the LSB and dummy plates stay on VCM while tracking,
+       so full scale is +/-31 MSB units and about 890 output codes are used.
+     - design (crucal_sample, crucal_dacsw); dac bench counts codes within that scale
+   * - S2
+     - A settle bench that only steps to the rails hides a transmission gate that is
+       slow at mid-rail.
+     - major
+     - The settle bench also steps to mid-scale and half scale after full-scale codes
+       of each sign and prints the largest error.
+     - settle bench
+   * - S3
+     - Ripple locked to the conversion tests one phase only.
+     - major
+     - The ripple's phase moves a quarter cycle each conversion, so both edges land
+       1 ns before the RST_TOP edge and before each CMP_CLK edge.
+     - ripple bench
+   * - S4
+     - A static pump bench hides the top-plate leakage during the conversions between
+       pulses.
+     - major
+     - Not fixed yet.
+     - Not covered yet: listed in signoff/pending.

@@ -1,0 +1,358 @@
+// SAR sequencer of the Crucal ADC with its missing-code calibration engine.
+
+module crucal_sar #(
+  parameter logic [7:0] NMC_RESET = 8'd54
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cal_req,
+  input  logic        nmc_load,
+  input  logic [7:0]  nmc_in,
+  input  logic        cmp_p,
+  input  logic        cmp_n,
+  output logic        smp,
+  output logic        rst_top,
+  output logic        cal_en,
+  output logic        pump,
+  output logic        cmp_clk,
+  output logic [9:0]  up,
+  output logic [9:0]  dn,
+  output logic [9:0]  dout,
+  output logic [10:0] draw,
+  output logic        valid,
+  output logic        cal_busy,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [7:0]  nmc_sum,
+  output logic [3:0]  last_count,
+  output logic [3:0]  count_total,
+  output logic [7:0]  last_span
+);
+
+  typedef enum logic [1:0] {
+    MODE_NORMAL = 2'd0,
+    MODE_RESET  = 2'd1,   // top plates reset, start word on the LSB caps
+    MODE_STAIR  = 2'd2    // one pump pulse, no top reset
+  } mode_t;
+
+  localparam logic [10:0] WINDOW_LOW  = 11'd1014;
+  localparam logic [10:0] WINDOW_HIGH = 11'd1017;
+  localparam logic signed [12:0] WINDOW_TARGET = 13'sd1015;
+  localparam logic signed [12:0] START_MAX = 13'sd31;
+  localparam logic signed [12:0] START_MIN = -13'sd31;
+  localparam logic signed [5:0]  START_RESET = -6'sd6;
+  localparam logic [2:0] RESET_TRIES = 3'd4;
+  localparam logic [3:0] COUNTS = 4'd8;
+
+  // The comparator reports one decision on a complementary pair. Only cmp_n
+  // carries the bit, cmp_p is kept on the port list for the analog netlist.
+  logic unused_cmp_p;
+  assign unused_cmp_p = cmp_p;
+
+  // STATE
+  logic [3:0]  phase;
+  mode_t       mode;
+  logic [10:0] bits;
+  logic        cmp_enable;
+  logic [2:0]  request_sync;      // two synchroniser flops and one edge flop
+  logic        request_pending;
+
+  logic signed [5:0] start_word;
+  logic [2:0]  reset_tries;
+  logic [10:0] previous_code;
+  logic [7:0]  running_sum;
+  logic [7:0]  count_length;      // conversions in the present count
+  logic [7:0]  stair_length;      // staircase conversions since the last reset conversion
+
+  // NEXT STATE
+  logic [3:0]  phase_next;
+  mode_t       mode_next;
+  logic [10:0] bits_next;
+  logic [9:0]  up_hold;
+  logic [9:0]  dn_hold;
+  logic [9:0]  up_next;
+  logic [9:0]  dn_next;
+  logic        request_pending_next;
+  logic signed [5:0] start_word_next;
+  logic [2:0]  reset_tries_next;
+  logic [10:0] previous_code_next;
+  logic [7:0]  running_sum_next;
+  logic [7:0]  count_length_next;
+  logic [7:0]  stair_length_next;
+  logic [3:0]  count_total_next;
+  logic [3:0]  last_count_next;
+  logic [7:0]  last_span_next;
+  logic [7:0]  nmc_sum_next;
+  logic        cal_busy_next;
+  logic        cal_done_next;
+  logic        cal_fail_next;
+  logic        cal_en_next;
+
+  // CAL REQUEST SYNC
+  logic request_edge;
+  logic request;
+
+  assign request_edge = request_sync[1] & ~request_sync[2];
+  assign request      = request_pending | request_edge;
+
+  // DETECTION DATAPATH
+  logic signed [11:0] delta;
+  logic signed [12:0] start_sum;
+  logic signed [5:0]  start_clamped;
+  logic        in_window;
+  logic        step_found;
+  logic        step_too_large;
+  logic        overrun;
+  logic [3:0]  count_found;
+  logic [7:0]  sum_found;
+  logic [7:0]  stair_length_now;
+
+  assign delta = $signed({1'b0, bits}) - $signed({1'b0, previous_code});
+
+  assign start_sum = 13'(start_word) + WINDOW_TARGET - $signed({2'b00, bits});
+  assign start_clamped = (start_sum > START_MAX) ? 6'sd31 :
+                         (start_sum < START_MIN) ? -6'sd31 : start_sum[5:0];
+
+  assign in_window      = (bits >= WINDOW_LOW) && (bits <= WINDOW_HIGH);
+  assign step_found     = (delta >= 12'sd3) && (delta <= 12'sd15);
+  assign step_too_large = (delta > 12'sd15);
+  assign overrun        = (count_length == 8'd255);
+  assign count_found    = 4'(delta - 12'sd1);
+  assign sum_found      = running_sum + {4'd0, count_found};
+  assign stair_length_now = (stair_length == 8'd255) ? 8'd255 : stair_length + 8'd1;
+
+  // OUTPUT CORRECTION
+  // dout = round((8 D - nmc_sum K) / 16), evaluated in 16 bits and clamped.
+  logic [12:0] correction;
+  logic signed [15:0] scaled;
+  logic signed [11:0] rounded;
+  logic [9:0]  dout_next;
+
+  assign correction = nmc_sum * bits[10:6];
+  assign scaled  = $signed({2'b00, bits, 3'b000}) - $signed({3'b000, correction}) + 16'sd8;
+  assign rounded = 12'(scaled >>> 4);
+  assign dout_next = (rounded < 12'sd0)    ? 10'd0 :
+                     (rounded > 12'sd1023) ? 10'd1023 : rounded[9:0];
+
+  // SEQUENCER AND CALIBRATION
+  always_comb begin
+    phase_next           = phase + 4'd1;
+    mode_next            = mode;
+    bits_next            = bits;
+    up_hold              = up;
+    dn_hold              = dn;
+    request_pending_next = request_pending;
+    start_word_next      = start_word;
+    reset_tries_next     = reset_tries;
+    previous_code_next   = previous_code;
+    running_sum_next     = running_sum;
+    count_length_next    = count_length;
+    stair_length_next    = stair_length;
+    count_total_next     = count_total;
+    last_count_next      = last_count;
+    last_span_next       = last_span;
+    nmc_sum_next         = nmc_sum;
+    cal_busy_next        = cal_busy;
+    cal_done_next        = cal_done;
+    cal_fail_next        = cal_fail;
+    cal_en_next          = cal_en;
+
+    // Requests are only taken between calibrations.
+    if (mode != MODE_NORMAL)
+      request_pending_next = 1'b0;
+    else if (request_edge) begin
+      request_pending_next = 1'b1;
+      cal_done_next        = 1'b0;
+      cal_fail_next        = 1'b0;
+    end
+
+    // Bit decisions, cycles 4 to 14
+    if (phase >= 4'd4 && phase <= 4'd14)
+      bits_next[4'd14 - phase] = cmp_n;
+
+    if (phase >= 4'd4 && phase <= 4'd13) begin
+      up_hold[4'd13 - phase] = cmp_n;
+      dn_hold[4'd13 - phase] = ~cmp_n;
+    end
+
+    if (phase == 4'd3 || phase == 4'd14) begin
+      up_hold = '0;
+      dn_hold = '0;
+    end
+
+    // Detection step, cycle 15
+    if (phase == 4'd15) begin
+      case (mode)
+        MODE_NORMAL: begin
+          if (request) begin
+            mode_next            = MODE_RESET;
+            request_pending_next = 1'b0;
+            reset_tries_next     = 3'd0;
+            running_sum_next     = 8'd0;
+            count_length_next    = 8'd0;
+            stair_length_next    = 8'd0;
+            count_total_next     = 4'd0;
+            last_count_next      = 4'd0;
+            last_span_next       = 8'd0;
+            cal_busy_next        = 1'b1;
+            cal_en_next          = 1'b1;
+          end
+        end
+
+        MODE_RESET: begin
+          count_length_next = count_length + 8'd1;
+          if (!in_window)
+            start_word_next = start_clamped;
+          if (in_window || reset_tries + 3'd1 >= RESET_TRIES) begin
+            mode_next          = MODE_STAIR;
+            reset_tries_next   = 3'd0;
+            previous_code_next = bits;
+            stair_length_next  = 8'd0;
+          end else begin
+            reset_tries_next = reset_tries + 3'd1;
+          end
+        end
+
+        MODE_STAIR: begin
+          count_length_next  = count_length + 8'd1;
+          stair_length_next  = stair_length_now;
+          previous_code_next = bits;
+          if (step_found) begin
+            running_sum_next  = sum_found;
+            count_total_next  = count_total + 4'd1;
+            last_count_next   = count_found;
+            last_span_next    = stair_length_now;
+            count_length_next = 8'd0;
+            mode_next         = MODE_RESET;
+            if (count_total + 4'd1 == COUNTS) begin
+              mode_next     = MODE_NORMAL;
+              nmc_sum_next  = sum_found;
+              cal_busy_next = 1'b0;
+              cal_done_next = 1'b1;
+              cal_en_next   = 1'b0;
+            end
+          end else if (step_too_large) begin
+            mode_next = MODE_RESET;
+          end
+        end
+
+        default: mode_next = MODE_NORMAL;
+      endcase
+
+      // A count that needs more than 255 conversions ends the calibration.
+      if (mode != MODE_NORMAL && overrun) begin
+        mode_next        = MODE_NORMAL;
+        nmc_sum_next     = nmc_sum;
+        running_sum_next = running_sum;
+        count_total_next = count_total;
+        last_count_next  = last_count;
+        last_span_next   = last_span;
+        cal_busy_next    = 1'b0;
+        cal_done_next    = 1'b0;
+        cal_fail_next    = 1'b1;
+        cal_en_next      = 1'b0;
+      end
+    end
+
+    if (nmc_load)
+      nmc_sum_next = nmc_in;
+  end
+
+  // START WORD
+  // A reset conversion holds the start word on the LSB caps in cycles 0 to 3.
+  logic        start_load;
+  logic [4:0]  start_magnitude;
+
+  assign start_load      = (phase == 4'd15) && (mode_next == MODE_RESET);
+  assign start_magnitude = start_word_next[5] ? 5'(-start_word_next) : 5'(start_word_next);
+  assign up_next = start_load ? {5'd0, start_word_next[5] ? 5'd0 : start_magnitude} : up_hold;
+  assign dn_next = start_load ? {5'd0, start_word_next[5] ? start_magnitude : 5'd0} : dn_hold;
+
+  // RESULT
+  // A conversion that hands over to calibration is not published, to keep
+  // valid low whenever cal_busy is high.
+  logic publish;
+
+  assign publish = (phase == 4'd15) && (mode == MODE_NORMAL) && (mode_next == MODE_NORMAL);
+
+  // RISING-EDGE REGISTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase           <= 4'd0;
+      mode            <= MODE_NORMAL;
+      bits            <= '0;
+      up              <= '0;
+      dn              <= '0;
+      smp             <= 1'b1;
+      pump            <= 1'b0;
+      cmp_enable      <= 1'b0;
+      request_sync    <= '0;
+      request_pending <= 1'b0;
+      start_word      <= START_RESET;
+      reset_tries     <= '0;
+      previous_code   <= '0;
+      running_sum     <= '0;
+      count_length    <= '0;
+      stair_length    <= '0;
+      count_total     <= '0;
+      last_count      <= '0;
+      last_span       <= '0;
+      nmc_sum         <= NMC_RESET;
+      cal_busy        <= 1'b0;
+      cal_done        <= 1'b0;
+      cal_fail        <= 1'b0;
+      cal_en          <= 1'b0;
+      draw            <= '0;
+      dout            <= '0;
+      valid           <= 1'b0;
+    end else begin
+      phase           <= phase_next;
+      mode            <= mode_next;
+      bits            <= bits_next;
+      up              <= up_next;
+      dn              <= dn_next;
+      smp             <= (mode_next == MODE_NORMAL) && (phase_next <= 4'd3);
+      pump            <= (mode_next == MODE_STAIR) && (phase_next == 4'd1);
+      cmp_enable      <= (phase_next >= 4'd4) && (phase_next <= 4'd14);
+      request_sync    <= {request_sync[1:0], cal_req};
+      request_pending <= request_pending_next;
+      start_word      <= start_word_next;
+      reset_tries     <= reset_tries_next;
+      previous_code   <= previous_code_next;
+      running_sum     <= running_sum_next;
+      count_length    <= count_length_next;
+      stair_length    <= stair_length_next;
+      count_total     <= count_total_next;
+      last_count      <= last_count_next;
+      last_span       <= last_span_next;
+      nmc_sum         <= nmc_sum_next;
+      cal_busy        <= cal_busy_next;
+      cal_done        <= cal_done_next;
+      cal_fail        <= cal_fail_next;
+      cal_en          <= cal_en_next;
+
+      valid <= publish;
+      if (publish) begin
+        draw <= bits;
+        dout <= dout_next;
+      end
+    end
+  end
+
+  // FALLING-EDGE REGISTERS
+  // The top-plate reset moves on the falling edge so that its release, the
+  // sampling instant, comes half a period before the bottom plates leave the
+  // input. In cycle 15 it looks ahead at the mode of the next conversion.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rst_top <= 1'b1;
+    else if (phase == 4'd15)
+      rst_top <= (mode_next != MODE_STAIR);
+    else if (phase == 4'd3)
+      rst_top <= 1'b0;
+  end
+
+  // Glitch-free because cmp_enable only changes while clk is high.
+  assign cmp_clk = ~clk & cmp_enable;
+
+endmodule
