@@ -1,9 +1,9 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim test check sim-cal clean
+.PHONY: all cosim test sim-cal sim-convert clean
 
-all: sim-cal
+all: sim-cal sim-convert
 
 cosim: $(BUILD)/crucal_cosim.so
 
@@ -18,8 +18,13 @@ $(BUILD)/crucal_cosim.so: rtl/crucal_cosim.sv rtl/crucal_sar.sv
 analog/crucal_carray.spice: analog/carray.py
 	python3 analog/carray.py
 
+# Main job: the calibration at tt (recovered against the DAC's own count), then the
+# sixteen DC inputs of tests/cases/convert_dc.sp with NMC_SUM preloaded.
 sim-cal: cosim analog/crucal_carray.spice
 	signoff sim signoff/crucal.toml cal --corner tt
+
+sim-convert: cosim analog/crucal_carray.spice
+	signoff sim signoff/crucal.toml convert --corner tt
 
 test: cosim analog/crucal_carray.spice
 	python3 -m pytest -q tests

@@ -57,6 +57,12 @@ XLNP LTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 * VCM comes through 500 ohm from the receiver; 3.6 pF holds it while the plates leave it.
 XDCM1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XDCM2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* VDDA: about 17 pF of gate oxide behind the 1 nH bond wire.
-XDCA VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=50 l=8 ad=14.5 as=14.5 pd=101 ps=101 m=5
+* Supply decoupling is damped: each MOS cap has about 5 ohm of poly in series, close to
+* sqrt(L/C) of the 1 nH bond wire, so the pin resonance dies out within a cycle.
+* VDDA: about 17 pF
+XDCA VSSA DCA VSSA VSSA sky130_fd_pr__nfet_01v8 w=50 l=8 ad=14.5 as=14.5 pd=101 ps=101 m=5
+XRDA VDDA DCA sky130_fd_pr__res_generic_po w=10 l=1
+* VDDD: about 17 pF for the drivers' edges
+XDCD VSSD DCD VSSD VSSD sky130_fd_pr__nfet_01v8 w=50 l=8 ad=14.5 as=14.5 pd=101 ps=101 m=5
+XRDD VDDD DCD sky130_fd_pr__res_generic_po w=10 l=1
 .ends crucal_dacsw

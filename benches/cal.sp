@@ -30,19 +30,30 @@ Vnmc0 nmc_in0 0 0
 
 .control
 set num_threads=1
+option klu
 save v(total0) v(total1) v(total2) v(total3) v(count0) v(count1) v(count2) v(count3)
 + v(span0) v(span1) v(span2) v(span3) v(span4) v(span5) v(span6) v(span7) v(cal_fail)
 + v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10)
-* Stop once the first count is stored; a count needs well under 60 conversions.
-stop when v(total0) > 0.5
+* Stop once the first count is stored; a count needs well under 60 conversions. The
+* bridges ramp every changing bit together, so stop late on the ramp and read each bit
+* against half scale.
+stop when v(total0) > 0.9
 tran 1n 30u
 
 * RECOVERED COUNT
 let last = length(time) - 1
-let stored = v(total0)[last] + 2*v(total1)[last] + 4*v(total2)[last] + 8*v(total3)[last]
-let count = v(count0)[last] + 2*v(count1)[last] + 4*v(count2)[last] + 8*v(count3)[last]
-let span = v(span0)[last] + 2*v(span1)[last] + 4*v(span2)[last] + 8*v(span3)[last]
-+ + 16*v(span4)[last] + 32*v(span5)[last] + 64*v(span6)[last] + 128*v(span7)[last]
+let stored = 0
+let count = 0
+let span = 0
+let b = 0
+while b < 8
+  if b < 4
+    let stored = stored + (v(total$&b)[last] gt 0.5) * 2^b
+    let count = count + (v(count$&b)[last] gt 0.5) * 2^b
+  end
+  let span = span + (v(span$&b)[last] gt 0.5) * 2^b
+  let b = b + 1
+end
 let stop_us = time[last]*1e6
 echo "counts_stored = $&stored"
 echo "stop_us = $&stop_us"

@@ -16,9 +16,25 @@ sys.path.insert(0, str(ROOT / "benches"))
 import daccodes  # noqa: E402
 
 
+def expand(text):
+    """Project includes written in place, with $ROOT filled in.
+
+    ngspice leaves $ROOT in an included file as it is, and d_cosim then cannot
+    find its library, so every $ROOT include is read here.
+    """
+    out = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\.include\s+(\S+)\s*$", line, flags=re.I)
+        if match and match.group(1).startswith(str(ROOT)):
+            out.append(expand(Path(match.group(1)).read_text()))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def compose(deck, header, netlist):
     """The deck with the corner's header and netlist after its title line."""
-    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = expand(Path(deck).read_text()).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
@@ -30,9 +46,14 @@ def simulate(name, deck, folder, header, netlist):
         code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    if code != 0 or re.search(r"^\s*Error\b", text, flags=re.M):
+    if failed(code, text):
         raise RuntimeError(f"{name} simulation failed, see {log}")
     return text
+
+
+def failed(code, text):
+    """ngspice goes on after some faults, such as a d_cosim library it cannot load."""
+    return code != 0 or bool(re.search(r"^\s*Error\b|failed to load|Cannot open", text, flags=re.M))
 
 
 def figure(text, name):

@@ -46,6 +46,7 @@ Vinn vinn_src 0 pwl(0 {vdd/2 - x0*vdd/992/2} 573.75n {vdd/2 - x0*vdd/992/2} 574.
 
 .control
 set num_threads=1
+option klu
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src i(vdda_src) i(vcm_src)
 tran 1n 8.15u
 
@@ -58,10 +59,10 @@ while m < 16
   let b = 0
   while b < 11
     meas tran level find v(draw$&b) at=$&t_read
-    let draw = draw + (level > 0.5) * 2^b
+    let draw = draw + (level gt 0.5) * 2^b
     if b < 10
       meas tran level find v(dout$&b) at=$&t_read
-      let dout = dout + (level > 0.5) * 2^b
+      let dout = dout + (level gt 0.5) * 2^b
     end
     let b = b + 1
   end

@@ -71,6 +71,7 @@ Rdn0 dn0_src dn0 50
 
 .control
 set num_threads=1
+option klu
 save v(xadc.topp) v(xadc.topn)
 tran 1n 1.4u
 let vd = v(xadc.topp) - v(xadc.topn)

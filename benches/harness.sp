@@ -19,8 +19,3 @@ Vcm_src vcm_src 0 {vdd/2}
 Rcm vcm_src vcm 500
 Rinp vinp_src vinp 500
 Rinn vinn_src vinn 500
-
-* CLOCK
-Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 15.425n 31.25n)
-Rclk clk_src clk_in 50
-Xclkbuf clk_in vssd vssd vddd vddd clk sky130_fd_sc_hd__clkbuf_2

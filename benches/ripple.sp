@@ -70,6 +70,7 @@ Vinn vinn_src 0 {vdd/2 - vdd/992/2}
 
 .control
 set num_threads=1
+option klu
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 1n 18.2u
 
@@ -80,10 +81,10 @@ let dout = 0
 let b = 0
 while b < 11
   meas tran level find v(draw$&b) at=$&t_read
-  let draw = draw + (level > 0.5) * 2^b
+  let draw = draw + (level gt 0.5) * 2^b
   if b < 10
     meas tran level find v(dout$&b) at=$&t_read
-    let dout = dout + (level > 0.5) * 2^b
+    let dout = dout + (level gt 0.5) * 2^b
   end
   let b = b + 1
 end
@@ -100,10 +101,10 @@ while m < 36
   let b = 0
   while b < 11
     meas tran level find v(draw$&b) at=$&t_read
-    let draw = draw + (level > 0.5) * 2^b
+    let draw = draw + (level gt 0.5) * 2^b
     if b < 10
       meas tran level find v(dout$&b) at=$&t_read
-      let dout = dout + (level > 0.5) * 2^b
+      let dout = dout + (level gt 0.5) * 2^b
     end
     let b = b + 1
   end

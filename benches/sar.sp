@@ -1,3 +1,8 @@
+* CLOCK
+Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 15.425n 31.25n)
+Rclk clk_src clk_in 50
+Xclkbuf clk_in vssd vssd vddd vddd clk sky130_fd_sc_hd__clkbuf_2
+
 * LOGIC
 * crucal_sar runs in Verilator through d_cosim. Its outputs reach the core's own
 * input gates through bridges with 100 ps edges; the observation bits come out as

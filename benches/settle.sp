@@ -36,6 +36,7 @@ Vcmp cmp_clk 0 0
 
 .control
 set num_threads=1
+option klu
 save vdda_src vinp_src vinn_src v(xadc.topp) v(xadc.topn) v(xadc.bp9) v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5)
 + v(xadc.bn9) v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5)
 tran 1n 4.8u
