@@ -14,13 +14,13 @@ XENB EN VSSD VSSD VDDD VDDD ENB sky130_fd_sc_hd__inv_1
 XPR BP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XPG BP DND VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XPCN BP EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
-XPCP BP ENB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w={wt} l=0.35 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+XPCP BP ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
 
 * N PLATE
 XNR BN DNB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XNG BN UPD VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNCN BN EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
-XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w={wt} l=0.35 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
 .ends crucal_dacsw_slice
 
 .subckt crucal_dacsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0

@@ -32,9 +32,12 @@ XIN5N VINN SMPD BN5 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.
 XIN5P VINN SMPB BN5 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * TOP-PLATE RESET
-* Equal gates on both plates, so their charge lands as common mode.
-XTPN TOPP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTPP TOPP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTNN TOPN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTNP TOPN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Equal gates on both plates, so their charge lands as common mode. The input step
+* kicks each plate by up to 0.7 V through the MSB caps, and the reset must bring it
+* back to VCM within 0.1 mV before the RST_TOP edge; at ss, -40 C and mid-rail a 1 um
+* gate left 1.3 mV, so these are 4 um.
+XTPN TOPP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPP TOPP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNN TOPN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNP TOPN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends crucal_sample

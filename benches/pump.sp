@@ -1,9 +1,10 @@
 Crucal pump bench: the test-signal step over 64 pulses, and the drift with the pump off
 * The top plates are reset to VCM and released with every plate on VCM and CAL_EN high.
 * The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). Then 64 PUMP
-* pulses of one clock period come every 62.5 ns (two clock periods), and each step of TOPN - TOPP is taken
-* between the instants just before two pulses, so a pump that lowers the code reads
-* negative. Last, CAL_EN falls and the drift over 1 us is read.
+* pulses of one clock period come every 62.5 ns (two clock periods), and each step of
+* TOPN - TOPP is taken between the instants just before two pulses, so a pump that
+* lowers the code reads negative. Last, CAL_EN falls and the drift over 1 us is read; a second, idle pump
+* gives the off-state leakage into each plate.
 
 .include $ROOT/benches/harness.sp
 .include $ROOT/analog/crucal_adc.spice
@@ -17,6 +18,14 @@ XLP cmp_p vssd vssd vddd vddd cmp_p_load sky130_fd_sc_hd__inv_1
 XLN cmp_n vssd vssd vddd vddd cmp_n_load sky130_fd_sc_hd__inv_1
 Vinp vinp_src 0 {vdd/2}
 Vinn vinn_src 0 {vdd/2}
+
+* OFF-STATE LEAKAGE
+* A second pump, off (CAL_EN and PUMP low), with both plate pins held at VCM through
+* 0 V sources, so that its leakage into each plate is read as a current.
+XPOFF leak_p leak_n vssd vssd vdda vssa crucal_pump
+Vleak_p leak_p vcm_held 0
+Vleak_n leak_n vcm_held 0
+Vcm_held vcm_held 0 {vdd/2}
 
 * CONTROL
 * Logic levels with 200 ps edges through 50 ohm, as from the logic's output cells.
@@ -54,7 +63,7 @@ Vdn0 dn0 0 0
 .control
 set num_threads=1
 option klu
-save v(xadc.topp) v(xadc.topn)
+save v(xadc.topp) v(xadc.topn) i(vleak_p) i(vleak_n)
 tran 1n 5.4u
 let vd = v(xadc.topn) - v(xadc.topp)
 
@@ -91,5 +100,9 @@ meas tran v_off_start find vd at=4.35u
 meas tran v_off_end find vd at=5.35u
 let drift = (v_off_end - v_off_start) / lsb
 echo "off_drift_lsb_per_us = $&drift"
+meas tran i_leak_n avg i(vleak_n) from=4.35u to=5.35u
+meas tran i_leak_p avg i(vleak_p) from=4.35u to=5.35u
+let leak_na = max(abs(i_leak_n), abs(i_leak_p)) * 1e9
+echo "off_leak_na = $&leak_na"
 .endc
 .end

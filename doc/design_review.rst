@@ -79,7 +79,8 @@ Plan review
      - Pump leakage at ff/85 C (about 0.4 nA) rivals the pump charge.
      - major
      - Long-channel pump device behind a series switch that is off in normal mode.
-     - pump bench at ff (step_max_lsb); the leakage figure is printed there
+     - pump bench at ff (step_max_lsb, and off_leak_na from an idle pump with its plate
+       pins held at VCM)
    * - R11
      - The CPU time was near CI's limit on two cores.
      - minor
@@ -111,7 +112,10 @@ Later cases
        slow at mid-rail.
      - major
      - The settle bench also steps to mid-scale and half scale after full-scale codes
-       of each sign and prints the largest error.
+       of each sign and prints the largest error. Its first run found 0.91 LSB11 at ss
+       and 0.66 LSB11 at ff, from a leaking low-Vt VCM gate and weak top-plate reset
+       gates, both fixed (note "Sampled charge 0.9 LSB11 off at ss and 0.66 LSB11 off at
+       ff").
      - settle bench
    * - S3
      - Ripple locked to the conversion tests one phase only.
@@ -123,5 +127,8 @@ Later cases
      - A static pump bench hides the top-plate leakage during the conversions between
        pulses.
      - major
-     - Not fixed yet.
-     - Not covered yet: listed in signoff/pending.
+     - No change was needed. With code 1015's UP/DN sequence replayed between pulses
+       500 ns apart, the steps at ff with five mismatch samples stayed within 0.2 to
+       0.6 LSB11, so the case did not hold for this design. The bench stays as two rows
+       of the project's own.
+     - pumpconv bench (pump_step_in_conversion_min and _max, ff, 5 samples)
