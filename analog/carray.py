@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write analog/crucal_carray.spice, the unit capacitor array of both DAC sides."""
-
 from pathlib import Path
 
 UNIT = 3.0            # Cu side, um; about 19.9 fF at nominal

@@ -29,20 +29,21 @@ XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29
 
 * MSB SLICES
 * A 16 Cu plate is about 0.32 pF; 2 um of PMOS settles its step in well under 1 ns at ss.
-* The VCM gates run at mid-rail with little overdrive at ss, so they are low-Vt and wide.
+* The VCM gates run at mid-rail with little overdrive at ss, so their NMOS is low-Vt and
+* at least 1 um wide; 0.42 um left the 1 Cu plate settling for tens of ns at ss.
 X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 wn=1 wt=4
 X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wt=2
 X7 BP7 BN7 UP7 DN7 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wt=1
-X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=0.5
-X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=0.42
+X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
+X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
 
 * LSB SLICES
 * The LSB plates never track the input, so HOLD is tied low.
 X4 BP4 BN4 UP4 DN4 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wt=1
-X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wt=0.5
-X2 BP2 BN2 UP2 DN2 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=0.42
-X1 BP1 BN1 UP1 DN1 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=0.42
-X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=0.42
+X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wt=1
+X2 BP2 BN2 UP2 DN2 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
+X1 BP1 BN1 UP1 DN1 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
+X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
 
 * LSB TOP NODE RESET
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1

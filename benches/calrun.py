@@ -1,10 +1,3 @@
-"""Cal bench: the DAC's own count at mid-scale, then a calibration of the whole converter.
-
-Runs two decks on the netlist and corner that signoff gives: benches/dac.sp for the bit
-weights (and so the codes absent at the mid-scale boundary) and benches/cal.sp, where the
-converter calibrates with its logic in d_cosim until the first count is stored.
-"""
-
 import os
 import re
 import subprocess

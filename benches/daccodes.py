@@ -1,9 +1,3 @@
-"""Code map of the bridge DAC under Vcm-based switching, from measured bit weights.
-
-weights[i] is the differential top-plate step (V) when cap pair i goes from
-VCM to UP (9..5 are the MSB caps 16..1 Cu, 4..0 the LSB caps 16..1 Cu).
-"""
-
 import os
 import re
 import sys

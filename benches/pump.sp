@@ -1,6 +1,6 @@
 Crucal pump bench: the test-signal step over 64 pulses, and the drift with the pump off
 * The top plates are reset to VCM and released with every plate on VCM and CAL_EN high.
-* The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). Then 64 PUMP
+* The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). From 400 ns, 64 PUMP
 * pulses of one clock period come every 62.5 ns (two clock periods), and each step of
 * TOPN - TOPP is taken between the instants just before two pulses, so a pump that
 * lowers the code reads negative. Last, CAL_EN falls and the drift over 1 us is read; a second, idle pump
@@ -31,9 +31,9 @@ Vcm_held vcm_held 0 {vdd/2}
 * Logic levels with 200 ps edges through 50 ohm, as from the logic's output cells.
 Vrst rst_src 0 pwl(0 {vddd} 100n {vddd} 100.2n 0)
 Rrst rst_src rst_top 50
-Vcal cal_src 0 pwl(0 {vddd} 4300n {vddd} 4300.2n 0)
+Vcal cal_src 0 pwl(0 {vddd} 4400n {vddd} 4400.2n 0)
 Rcal cal_src cal_en 50
-Vpump pump_src 0 pulse(0 {vddd} 300n 200p 200p 30.85n 62.5n 64)
+Vpump pump_src 0 pulse(0 {vddd} 400n 200p 200p 30.85n 62.5n 64)
 Rpump pump_src pump 50
 Vup5 up5_src 0 pulse(0 {vddd} 150n 200p 200p 40n 10u 1)
 Rup5 up5_src up5 50
@@ -64,7 +64,7 @@ Vdn0 dn0 0 0
 set num_threads=1
 option klu
 save v(xadc.topp) v(xadc.topn) i(vleak_p) i(vleak_n)
-tran 1n 5.4u
+tran 1n 5.5u
 let vd = v(xadc.topn) - v(xadc.topp)
 
 * LSB11
@@ -77,10 +77,10 @@ echo "lsb11_mv = $&lsb_mv"
 * STEPS
 let step_min = 1e3
 let step_max = -1e3
-meas tran v_before find vd at=299n
+meas tran v_before find vd at=399n
 let k = 1
 while k <= 64
-  let t_after = 299e-9 + 62.5e-9 * k
+  let t_after = 399e-9 + 62.5e-9 * k
   meas tran v_after find vd at=$&t_after
   let step = (v_after - v_before) / lsb
   if step < step_min
@@ -96,12 +96,12 @@ echo "step_min_lsb = $&step_min"
 echo "step_max_lsb = $&step_max"
 
 * DRIFT WITH THE PUMP OFF
-meas tran v_off_start find vd at=4.35u
-meas tran v_off_end find vd at=5.35u
+meas tran v_off_start find vd at=4.45u
+meas tran v_off_end find vd at=5.45u
 let drift = (v_off_end - v_off_start) / lsb
 echo "off_drift_lsb_per_us = $&drift"
-meas tran i_leak_n avg i(vleak_n) from=4.35u to=5.35u
-meas tran i_leak_p avg i(vleak_p) from=4.35u to=5.35u
+meas tran i_leak_n avg i(vleak_n) from=4.45u to=5.45u
+meas tran i_leak_p avg i(vleak_p) from=4.45u to=5.45u
 let leak_na = max(abs(i_leak_n), abs(i_leak_p)) * 1e9
 echo "off_leak_na = $&leak_na"
 .endc

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Copy signoff's results table into README.md between the results markers."""
-
 import re
 import sys
 from pathlib import Path

@@ -28,6 +28,30 @@ DOUT = round((D - NMC_SUM x K / 8) / 2).
 <!-- results begin -->
 <!-- results end -->
 
+## Status
+
+This is the first cut of the whole converter in transistors. Every transistor row of
+the specification has its bench and is measured on the schematic with estimated wire
+loads, at tt, ss and ff, with ten fixed-seed mismatch samples for the DAC and pump rows.
+Nothing is drawn yet, so the rows that the specification sets on the extracted DAC are
+judged on the schematic for now.
+
+Not built yet, and listed in `signoff/pending` with the rows that wait on them:
+
+- the real-number SystemVerilog model, its SNDR and 10-bit missing-code rows, and its
+  agreement with the transistors;
+- the self-checking logic bench, the Icarus reset test and the OpenROAD flow of
+  crucal_sar;
+- the drawn and extracted crucal_carray;
+- the four planted faults and the datasheet.
+
+Departures from the source design that are already built: cap_mim_m3_1 units of
+3 x 3 um, a 6+5 bridge resolving 11 bits, a 1.8 V supply, only the MSB plates sampling,
+and a pump pulse of about 8 ns at about 0.1 uA set by a replica one-shot, where the
+source design uses a 150 ps pulse. The pump unit is W 0.42 / L 1 behind a series switch
+rather than a long-channel device, because a long channel stored far more charge than
+one packet.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It
