@@ -51,6 +51,8 @@ save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(d
 tran 1n 8.15u
 
 * CODES
+let lowest = 2048
+let highest = -1
 let m = 0
 while m < 16
   let t_read = 593.75e-9 + 500e-9*m + 15e-9
@@ -68,6 +70,12 @@ while m < 16
   end
   echo "code_raw$&m = $&draw"
   echo "code_out$&m = $&dout"
+  if draw < lowest
+    let lowest = draw
+  end
+  if draw > highest
+    let highest = draw
+  end
   let m = m + 1
 end
 
@@ -76,6 +84,11 @@ end
 meas tran i_vdda avg i(vdda_src) from=593.75n to=8093.75n
 meas tran i_vcm avg i(vcm_src) from=593.75n to=8093.75n
 let power = -(v(vdda_src)[0]*i_vdda + v(vcm_src)[0]*i_vcm)*1e6
-echo "power_uw = $&power"
+* Inputs from -905 to +910 LSB11 must spread the codes; if they do not, the logic did
+* not run and the power means nothing, so no figure is printed.
+let spread = highest - lowest
+if spread > 1000
+  echo "power_uw = $&power"
+end
 .endc
 .end

@@ -114,6 +114,11 @@ while m < 36
   end
   let m = m + 1
 end
-echo "code_dev_lsb = $&worst"
+* A clean code far from mid-scale means that the logic did not run; print no figure.
+if reference > 255
+  if reference < 768
+    echo "code_dev_lsb = $&worst"
+  end
+end
 .endc
 .end
