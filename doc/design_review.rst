@@ -86,8 +86,9 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - CI wall time: 25 min on 8 cores for the first landing (clean clone), but each
-       ripple run took 17 to 18 min, over the 15 min allowed; listed in signoff/pending
+     - CI wall time on a clean clone: 25 min and then 38 min on 8 cores for the same
+       benches; the ripple runs took 17 to 25 min and the cal runs up to 16 min, over
+       the 15 min allowed; listed in signoff/pending
 
 Later cases
 -----------
