@@ -1,10 +1,10 @@
 Crucal pump bench: the test-signal step over 64 pulses, and the drift with the pump off
 * The top plates are reset to VCM and released with every plate on VCM and CAL_EN high.
-* The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). From 400 ns, 64 PUMP
-* pulses of one clock period come every 62.5 ns (two clock periods), and each step of
-* TOPN - TOPP is taken between the instants just before two pulses, so a pump that
-* lowers the code reads negative. Last, CAL_EN falls and the drift over 1 us is read; a second, idle pump
-* gives the off-state leakage into each plate.
+* The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). From 400 ns,
+* 64 PUMP pulses of one clock period come every 62.5 ns (two clock periods), and each
+* step of TOPN - TOPP is taken between the instants just before two pulses, so a pump
+* that lowers the code reads negative. Last, CAL_EN falls and the drift over 1 us is
+* read; a second, idle pump gives the off-state leakage into each plate.
 
 .include $ROOT/benches/harness.sp
 .include $ROOT/analog/crucal_adc.spice
