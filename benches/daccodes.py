@@ -50,10 +50,28 @@ def code_widths(weights):
     return widths
 
 
+def reachable_span(widths):
+    """First and last code that an input inside full scale can give."""
+    present = [code for code, width in enumerate(widths) if width > 0.0]
+    if not present:
+        raise ValueError("no code is reachable inside full scale")
+    return present[0], present[-1]
+
+
 def missing_per_region(weights):
+    """Absent codes of each region, counting only codes between the reachable ends.
+
+    Regions 0 and 63 lose their codes at the ends of the code range, where no MSB
+    boundary lies, and those codes are beyond +/-VDDA, so they are left out (None).
+    A code outside the reachable span is out of reach, not missing.
+    """
     widths = code_widths(weights)
-    return [sum(1 for w in widths[r * REGION:(r + 1) * REGION] if w <= 0.0)
-            for r in range(CODES // REGION)]
+    first, last = reachable_span(widths)
+    counts = [None]
+    for region in range(1, CODES // REGION - 1):
+        codes = [c for c in range(region * REGION, (region + 1) * REGION) if first <= c <= last]
+        counts.append(sum(1 for c in codes if widths[c] <= 0.0))
+    return counts + [None]
 
 
 def mid_gap(weights):
@@ -63,7 +81,7 @@ def mid_gap(weights):
 
 
 def summary(weights):
-    counts = missing_per_region(weights)
+    counts = [c for c in missing_per_region(weights) if c is not None]
     return {
         "mc_mean": sum(counts) / len(counts),
         "mc_min": min(counts),

@@ -22,13 +22,14 @@ def test_binary_dac_has_no_gaps_inside_full_scale():
     counts = daccodes.missing_per_region(weights_for(0.0))
     assert counts[1:63] == [0] * 62
     # The end regions lie beyond +/-VDDA and can never be reached.
-    assert counts[0] == 32 and counts[63] == 32
+    assert counts[0] is None and counts[63] is None
 
 
-def test_bridge_loses_floor_nmc_codes_a_region():
-    counts = daccodes.missing_per_region(weights_for(3.35))
-    assert counts[1:63] == [3] * 62
-    assert daccodes.mid_gap(weights_for(3.35)) == 6
+@pytest.mark.parametrize("nmc, mean", [(2.5, 2.0), (3.35, 3.0)])
+def test_mean_counts_reachable_regions_only(nmc, mean):
+    summary = daccodes.summary(weights_for(nmc))
+    assert summary["mc_mean"] == pytest.approx(mean)
+    assert summary["mc_min"] == int(mean)
 
 
 def test_lsb_weight_doubled_is_caught():
@@ -52,7 +53,7 @@ def test_swapped_sign_of_one_pair_is_caught():
 @pytest.mark.parametrize("scale", [1.0 + 1.5 / 512, 1.0 - 1.5 / 512])
 def test_worst_region_is_found_either_way(scale):
     # A heavier 16 Cu pair narrows the mid-scale gap, a lighter one widens it.
-    counts = daccodes.missing_per_region(weights_for(3.35, msb_scale=scale))
+    counts = daccodes.missing_per_region(weights_for(3.35, msb_scale=scale))[1:63]
     summary = daccodes.summary(weights_for(3.35, msb_scale=scale))
     assert summary["mc_min"] == min(counts)
     if scale > 1:
