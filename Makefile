@@ -18,6 +18,9 @@ $(BUILD)/crucal_cosim.so: rtl/crucal_cosim.sv rtl/crucal_sar.sv
 analog/crucal_carray.spice: analog/carray.py
 	python3 analog/carray.py
 
+benches/ripple_source.sp: benches/ripple_source.py
+	python3 benches/ripple_source.py
+
 # Main job: the calibration at tt (recovered against the DAC's own count), then the
 # sixteen DC inputs of tests/cases/convert_dc.sp with NMC_SUM preloaded.
 sim-cal: cosim analog/crucal_carray.spice

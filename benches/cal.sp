@@ -3,19 +3,12 @@ Crucal calibration: the whole converter counting the codes at the mid-scale boun
 * conversion and the run stops once the first count is stored. benches/calrun.py runs
 * this deck after benches/dac.sp on the same netlist and corner.
 
-.include $ROOT/benches/harness.sp
-.include $ROOT/benches/sar.sp
-.include $ROOT/analog/crucal_adc.spice
-.include $ROOT/analog/crucal_wires.spice
+.include $ROOT/benches/converter.sp
 Vripple vddd_rip 0 0
 
-* CONVERTER
-XADC vinp vinn vcm vdda vssa vddd vssd smp rst_top cal_en pump cmp_clk
-+ up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_p cmp_n crucal_adc
+* INPUT AND CALIBRATION REQUEST
 Vinp vinp_src 0 {vdd/2}
 Vinn vinn_src 0 {vdd/2}
-Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
-Rrst rst_src rst_n 50
 Vreq req_src 0 pwl(0 0 600n 0 600.2n {vddd})
 Rreq req_src cal_req 50
 Vload nmc_load 0 0

@@ -3,30 +3,8 @@ Crucal convert bench: sixteen DC inputs through the whole converter, and its pow
 * Conversion m starts at 93.75 + 500 m ns; its input arrives 20 ns earlier and its
 * codes are read in the next cycle 0, where VALID is high.
 
-.include $ROOT/benches/harness.sp
-.include $ROOT/benches/sar.sp
-.include $ROOT/analog/crucal_adc.spice
-.include $ROOT/analog/crucal_wires.spice
-
-* CONVERTER
-XADC vinp vinn vcm vdda vssa vddd vssd smp rst_top cal_en pump cmp_clk
-+ up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_p cmp_n crucal_adc
-Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
-Rrst rst_src rst_n 50
-Vreq cal_req 0 0
-
-* PRELOAD
-* NMC_SUM takes 54, eight times the designed count of 6.7, while NMC_LOAD is high.
-Vload load_src 0 pwl(0 0 150n 0 150.2n {vddd} 250n {vddd} 250.2n 0)
-Rload load_src nmc_load 50
-Vnmc7 nmc_in7 0 0
-Vnmc6 nmc_in6 0 0
-Vnmc5 nmc_in5 0 {vddd}
-Vnmc4 nmc_in4 0 {vddd}
-Vnmc3 nmc_in3 0 0
-Vnmc2 nmc_in2 0 {vddd}
-Vnmc1 nmc_in1 0 {vddd}
-Vnmc0 nmc_in0 0 0
+.include $ROOT/benches/converter.sp
+.include $ROOT/benches/preload.sp
 .include $ROOT/tests/cases/convert_dc.sp
 Vripple vddd_rip 0 0
 
