@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim test sim-cal sim-convert clean
+.PHONY: all cosim test sim-cal sim-convert mismatch clean
 
 all: sim-cal sim-convert
 
@@ -35,3 +35,8 @@ test: cosim analog/crucal_carray.spice
 
 clean:
 	rm -rf $(BUILD)
+
+# The DAC and pump rows with 30 mismatch samples at ss and ff; the table goes to
+# doc/mismatch.rst, failures too. About three hours of CPU, so not part of CI.
+mismatch: cosim analog/crucal_carray.spice
+	python3 scripts/mismatch.py
