@@ -1,6 +1,6 @@
 * One cap pair: P plate and N plate with their rail and VCM switches.
 * HOLD keeps the VCM gate open while the MSB plates track the input.
-.subckt crucal_dacsw_slice BP BN UP DN HOLD VCM VDDA VSSA VDDD VSSD wr=1 wn=0.5 wt=1
+.subckt crucal_dacsw_slice BP BN UP DN HOLD VCM VDDA VSSA VDDD VSSD wr=1 wn=0.5 wcn=3 wcp=1
 
 * DRIVERS
 XUPB UP VSSD VSSD VDDD VDDD UPB sky130_fd_sc_hd__inv_1
@@ -13,14 +13,14 @@ XENB EN VSSD VSSD VDDD VDDD ENB sky130_fd_sc_hd__inv_1
 * P PLATE
 XPR BP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XPG BP DND VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPCN BP EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
-XPCP BP ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+XPCN BP EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wcn} l=0.15 ad={0.29*wcn} as={0.29*wcn} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XPCP BP ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.29*wcp} pd={2*wcp+0.58} ps={2*wcp+0.58}
 
 * N PLATE
 XNR BN DNB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XNG BN UPD VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNCN BN EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
-XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+XNCN BN EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wcn} l=0.15 ad={0.29*wcn} as={0.29*wcn} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.29*wcp} pd={2*wcp+0.58} ps={2*wcp+0.58}
 .ends crucal_dacsw_slice
 
 .subckt crucal_dacsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -29,30 +29,32 @@ XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29
 
 * MSB SLICES
 * A 16 Cu plate is about 0.32 pF; 2 um of PMOS settles its step in well under 1 ns at ss.
-* The VCM gates run at mid-rail with little overdrive at ss, so their NMOS is low-Vt and
-* at least 1 um wide; 0.42 um left the 1 Cu plate settling for tens of ns at ss.
-X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 wn=1 wt=4
-X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wt=2
-X7 BP7 BN7 UP7 DN7 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wt=1
-X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
-X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
+* When one pair steps, the top plate kicks every plate still on VCM, and those plates
+* come back through their VCM gates. At ss, 1.62 V and -40 C only the low-Vt NMOS of
+* those gates conducts near mid-rail, so it is 0.75 um a unit and at least 3 um: with
+* the first cut's 0.25 um a unit the top plates were still 5 mV off at the decision.
+X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 wn=1 wcn=12 wcp=4
+X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=6 wcp=2
+X7 BP7 BN7 UP7 DN7 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wcn=3 wcp=1
+X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
+X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
 
 * LSB SLICES
 * The LSB plates never track the input, so HOLD is tied low.
-X4 BP4 BN4 UP4 DN4 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wt=1
-X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wt=1
-X2 BP2 BN2 UP2 DN2 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
-X1 BP1 BN1 UP1 DN1 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
-X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wt=1
+X4 BP4 BN4 UP4 DN4 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=3 wcp=1
+X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wcn=3 wcp=1
+X2 BP2 BN2 UP2 DN2 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
+X1 BP1 BN1 UP1 DN1 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
+X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
 
 * LSB TOP NODE RESET
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
 * Minimum size: every fF on these nodes adds to C_PB and moves Nmc.
 XLPN LTP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLPP LTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLPP LTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLNN LTN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLNP LTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLNP LTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DECOUPLING
 * VCM comes through 500 ohm from the receiver; 3.6 pF holds it while the plates leave it.

@@ -2,42 +2,51 @@
 + VDDA VSSA VDDD VSSD
 
 * DRIVERS
-XSB SMP VSSD VSSD VDDD VDDD SMPB sky130_fd_sc_hd__inv_2
-XSD SMPB VSSD VSSD VDDD VDDD SMPD sky130_fd_sc_hd__inv_2
+* SMPD carries about 0.3 pF of NMOS gate and SMPB about 0.4 pF of PMOS gate, so each
+* gets its own large inverter; the skew between them falls after the top plates open.
+XSA SMP VSSD VSSD VDDD VDDD SMPA sky130_fd_sc_hd__inv_2
+XSD SMPA VSSD VSSD VDDD VDDD SMPD sky130_fd_sc_hd__inv_8
+XSC SMPA VSSD VSSD VDDD VDDD SMPC sky130_fd_sc_hd__inv_2
+XSB SMPC VSSD VSSD VDDD VDDD SMPB sky130_fd_sc_hd__inv_16
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
 
 * INPUT GATES
 * Only the MSB plates sample, so neither LSB top node leaves the rails at full scale.
-* Low-Vt devices keep the gate on at mid-rail at ss; widths follow the plate weights.
-XIP9N VINP SMPD BP9 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIP9P VINP SMPB BP9 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP8N VINP SMPD BP8 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIP8P VINP SMPB BP8 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIP7N VINP SMPD BP7 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP7P VINP SMPB BP7 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIP6N VINP SMPD BP6 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XIP6P VINP SMPB BP6 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP5N VINP SMPD BP5 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP5P VINP SMPB BP5 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XIN9N VINN SMPD BN9 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN9P VINN SMPB BN9 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN8N VINN SMPD BN8 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN8P VINN SMPB BN8 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN7N VINN SMPD BN7 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN7P VINN SMPB BN7 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN6N VINN SMPD BN6 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XIN6P VINN SMPB BN6 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN5N VINN SMPD BN5 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN5P VINN SMPB BN5 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Low-Vt devices keep the gate on at mid-rail at ss. The NMOS carries mid-rail, so it
+* is 3 um a unit against 2 um of PMOS, in 4 um fingers: at ss, 1.62 V and -40 C the
+* first cut's 0.25 um a unit reached 2.8 kohm at mid-rail and -54.5 dB THD.
+XIP9N VINP SMPD BP9 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+XIP9P VINP SMPB BP9 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XIP8N VINP SMPD BP8 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XIP8P VINP SMPB BP8 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XIP7N VINP SMPD BP7 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+XIP7P VINP SMPB BP7 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XIP6N VINP SMPD BP6 VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+XIP6P VINP SMPB BP6 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIP5N VINP SMPD BP5 VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XIP5P VINP SMPB BP5 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN9N VINN SMPD BN9 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+XIN9P VINN SMPB BN9 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XIN8N VINN SMPD BN8 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XIN8P VINN SMPB BN8 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XIN7N VINN SMPD BN7 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+XIN7P VINN SMPB BN7 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XIN6N VINN SMPD BN6 VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+XIN6P VINN SMPB BN6 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIN5N VINN SMPD BN5 VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XIN5P VINN SMPB BN5 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TOP-PLATE RESET
 * Equal gates on both plates, so their charge lands as common mode. The input step
 * kicks each plate by up to 0.7 V through the MSB caps, and the reset must bring it
-* back to VCM within 0.1 mV before the RST_TOP edge; at ss, -40 C and mid-rail a 1 um
-* gate left 1.3 mV, so these are 4 um.
-XTPN TOPP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTPP TOPP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTNN TOPN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTNP TOPN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* back to VCM within 0.1 mV before the RST_TOP edge. At ss, -40 C and mid-rail only
+* the low-Vt NMOS conducts, so it is 8 um; its on-resistance also carries the tracking
+* current and showed in the track bench's THD. The PMOS is standard-Vt: after a
+* full-scale sample a top plate sits within 0.1 V of VDDA, where a low-Vt PMOS with its
+* gate at VDDD leaked 80 nA at ff and 85 C.
+XTPN TOPP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XTPP TOPP RSTB VCM VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNN TOPN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XTNP TOPN RSTB VCM VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends crucal_sample
