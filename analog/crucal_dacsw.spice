@@ -40,9 +40,10 @@ X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.4
 X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
 
 * LSB SLICES
-* The LSB plates never track the input, so HOLD is tied low.
-X4 BP4 BN4 UP4 DN4 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=3 wcp=1
-X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wcn=3 wcp=1
+* The LSB plates never track the input, so HOLD is tied low. The LSB top node kicks
+* its parked plates as the top plate does, so the VCM gates follow the MSB sizes.
+X4 BP4 BN4 UP4 DN4 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=12 wcp=1
+X3 BP3 BN3 UP3 DN3 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wcn=6 wcp=1
 X2 BP2 BN2 UP2 DN2 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
 X1 BP1 BN1 UP1 DN1 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
 X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1

@@ -17,9 +17,15 @@ Cause
   1.7 mV short of VDDA, was held back by the same slow return through the top plate.
 
 Fix
-  The VCM gates' low-Vt NMOS is 0.75 um a unit and at least 3 um, on the MSB and LSB
-  pairs. The PMOS stays as it was, because it hardly conducts at ss and it is the
-  device that leaks at ff (see settle-corners.rst). Three times the NMOS width gave
-  0.075 LSB11 at ss, and three times both devices gave the same.
+  The VCM gates' low-Vt NMOS is 0.75 um a unit and at least 3 um. The LSB top node
+  kicks its parked plates in the same way, so the LSB pairs get the same sizes. The
+  PMOS stays as it was, because it hardly conducts at ss and it is the device that
+  leaks at ff (see settle-corners.rst). In scratch runs at ss three times the NMOS
+  width gave 0.075 LSB11, and three times both devices gave the same.
+
+The bench leaves 100 ns after every step, so a step does not inherit the tail of the
+one before it. A scratch run at ss that replayed the same steps one cycle apart, as
+the logic does, read every later step within 0.002 LSB11 of the settled values of the
+bench, so no tail is left to inherit.
 
 A second fault then showed at ff on the first step, see top-plate-leak.rst.
