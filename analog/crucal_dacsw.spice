@@ -31,7 +31,7 @@ XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.
 * A 16 Cu plate is about 0.32 pF; 2 um of PMOS settles its step in well under 1 ns at ss.
 * When one pair steps, the top plate kicks every plate still on VCM, and those plates
 * come back through their VCM gates. At ss, 1.62 V and -40 C only the low-Vt NMOS of
-* those gates conducts near mid-rail, so it is 0.75 um a unit and at least 3 um: with
+* those gates conducts near mid-rail, so it is 0.75 um a unit and at least 3 um. With
 * the first cut's 0.25 um a unit the top plates were still 5 mV off at the decision.
 X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 wn=1 wcn=12 wcp=4
 X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=6 wcp=2
@@ -51,7 +51,9 @@ X0 BP0 BN0 UP0 DN0 VSSD VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.
 * LSB TOP NODE RESET
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
-* Minimum size: every fF on these nodes adds to C_PB and moves Nmc.
+* Minimum size, because every fF on these nodes adds to C_PB and moves Nmc. The PMOS is
+* standard-Vt: at the end of a conversion an LSB top node can sit near VDDA, where a
+* low-Vt PMOS with its gate at VDDD leaked at ff.
 XLPN LTP RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLPP LTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLNN LTN RSTD VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -57,10 +57,11 @@ option klu
 save v(xadc.topp) v(xadc.topn) v(xadc.bp9) v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5)
 + v(xadc.bn9) v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5)
 
-* The first 100 ns settle the plates and the supplies; the time step is capped at 1 ns
-* to keep the interpolation error of the record far below the harmonics.
+* The first 100 ns let the plates and supplies settle. The time step is capped at 1 ns
+* so that interpolating the record adds far less than the harmonics.
+let sine = @vinp[sin]
+let fin = sine[2]
 let periods = 2
-let fin = 968.75e3
 let t_stop = 100e-9 + periods/fin
 tran 1n $&t_stop 90n 1n
 let held = (16*(v(xadc.bp9)-v(xadc.bn9)) + 8*(v(xadc.bp8)-v(xadc.bn8)) + 4*(v(xadc.bp7)-v(xadc.bn7))
