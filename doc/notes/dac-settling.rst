@@ -21,7 +21,9 @@ Fix
   kicks its parked plates in the same way, so the LSB pairs get the same sizes. The
   PMOS stays as it was, because it hardly conducts at ss and it is the device that
   leaks at ff (see settle-corners.rst). In scratch runs at ss three times the NMOS
-  width gave 0.075 LSB11, and three times both devices gave the same.
+  width gave 0.075 LSB11, and three times both devices gave the same. With the fix
+  the 8 Cu N plate was 0.03 mV off VCM at the decision of the 16 Cu step, and the
+  16 Cu N plate, 1.8 mV short of VDDA 6 ns after its step, was within 0.02 mV of it.
 
 The bench leaves 100 ns after every step, so a step does not inherit the tail of the
 one before it. A scratch run at ss that replayed the same steps one cycle apart, as
