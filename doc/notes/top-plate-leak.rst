@@ -17,4 +17,4 @@ Fix
   Both reset PMOS devices are standard-Vt. They hardly conduct at mid-rail at ss, so
   the top-plate reset NMOS went from 4 um to 8 um, and the LSB top-node reset stays
   at minimum size for C_PB. The dacsettle bench then read 0.110 LSB11 at ff, from the
-  leakage that is left, and the settle bench 0.0073 LSB11 at ss.
+  leakage that is left, and the settle bench 0.0079 LSB11 at ss.
