@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim test sim-cal sim-convert clean
+.PHONY: all cosim layout layout-png test sim-cal sim-convert clean
 
 all: sim-cal sim-convert
 
@@ -18,6 +18,15 @@ $(BUILD)/crucal_cosim.so: rtl/crucal_cosim.sv rtl/crucal_sar.sv
 analog/crucal_carray.spice: analog/carray.py
 	python3 analog/carray.py
 
+layout: $(BUILD)/layout/crucal_carray.gds
+
+$(BUILD)/layout/crucal_carray.gds: layout/carray.py analog/carray.py
+	python3 layout/carray.py
+
+# The committed picture of the array, redrawn with KLayout's Python module.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/carray_png.py
+
 # Main job: the calibration at tt (recovered against the DAC's own count), then the
 # sixteen DC inputs of tests/cases/convert_dc.sp with NMC_SUM preloaded.
 sim-cal: cosim analog/crucal_carray.spice
@@ -26,7 +35,7 @@ sim-cal: cosim analog/crucal_carray.spice
 sim-convert: cosim analog/crucal_carray.spice
 	signoff sim signoff/crucal.toml convert --corner tt
 
-test: cosim analog/crucal_carray.spice
+test: cosim analog/crucal_carray.spice layout
 	python3 -m pytest -q tests
 	signoff run signoff/crucal.toml
 
