@@ -9,6 +9,11 @@ Crucal carray bench: bit weights of the drawn array alone, plates driven through
 .include $ROOT/benches/harness.sp
 Vripple vddd_rip 0 0
 
+* INPUTS
+* Not used here; held at mid-scale so that the harness's input resistors do not float.
+Vinp vinp_src 0 {vdd/2}
+Vinn vinn_src 0 {vdd/2}
+
 * ARRAY
 * The dummy plates sit on VCM for good.
 XARRAY topp topn ltp ltn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm

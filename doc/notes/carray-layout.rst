@@ -58,4 +58,24 @@ analog/crucal_carray.spice, the C-only extraction and one row, the mid-scale gap
 weights of the array alone (benches/carray.sp, every plate driven through 500 ohm).
 
 Ca is sized so that Nmc on the extracted array stays near 3.35 at tt. Nmc is read from
-the weights as 32 - 31 w5 / (w4 + w3 + w2 + w1 + w0), with w5 the 1 Cu MSB weight.
+the weights as 32 - 31 w5 / (w4 + w3 + w2 + w1 + w0), with w5 the 1 Cu MSB weight. Magic
+extracts capacitance only and has no corner, so the parasitics below hold at every
+corner while the MIM model moves (2.00, 2.23 and 1.78 fF/um2 and 0.19, 0.35 and
+0.03 fF/um at tt, ss and ff).
+
+==================================================  ====================================
+Figure (extracted, B = 3.31 um)                     Value
+==================================================  ====================================
+Area (bounding box)                                 101.2 x 59.9 um, 6063 um2
+C_PB on LTP: substrate, VSSA, LTN, TOPN             4.2 + 2.4 + 0.38 + 0.16 = 7.2 fF
+LTP to the dummy plate (on VCM)                     0.78 fF
+LTP to its own LSB bottom plates                    0.74 fF a unit, 23.7 fF in all
+TOPP: TOPN, VSSA, substrate                         15.8, 13.4 and 7.1 fF
+TOPP to its own MSB bottom plates                   0.93 fF a unit, 28.7 fF in all
+Nmc, array alone (carray bench, tt, ss, ff)         3.46, 3.47, 3.42; mid-scale gap 6
+Nmc, dac bench, two samples at tt                   3.34, 3.38; gap 6, 3 codes a region
+Nmc, dac bench, two samples at ff                   3.32, 3.35; gap 6, 3 codes a region
+==================================================  ====================================
+
+At ss the dac bench reads too many missing codes because of the LSB VCM gates in
+crucal_dacsw (see dac-ss-lsb-vcm-gates.rst), not because of the array.
