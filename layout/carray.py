@@ -142,15 +142,14 @@ def main():
                 x, y = origin(col, row)
                 draw_dummy(d, x, y, strip=col in (0, COLS - 1))
     for col in (0, COLS - 1):
-        x, _ = origin(col, 0)
-        _, y_top = origin(col, 0)
+        x, y_top = origin(col, 0)
         _, y_bottom = origin(col, ROWS - 1)
         d.rect(MET4, x - 0.465, y_bottom + 0.3, x + 0.465, y_top + 2.7)
 
     # UNITS AND BRIDGE CAPACITORS
     tracks = {}        # (row, net) -> list of via x positions
     rails = {}         # column -> list of (net, y_low, y_high)
-    shields = []       # (row, x0, x1) of each Ca
+    shields = []       # (row, x0, x1, capm bottom) of each Ca
     for (column, row), (side, bit) in sorted(slots.items()):
         col, grid_row = column + 1, row + 1
         x, y = origin(col, grid_row)
