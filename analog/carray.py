@@ -2,7 +2,7 @@
 from pathlib import Path
 
 UNIT = 3.0            # Cu side, um; about 19.9 fF at nominal
-BRIDGE = 3.31         # Ca side, um; Nmc near 3.35 at tt on the extracted array
+BRIDGE = 3.29         # Ca side, um; Nmc near 3.35 at tt on the extracted array
 MSB = [(9, 16), (8, 8), (7, 4), (6, 2), (5, 1)]
 LSB = [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
 

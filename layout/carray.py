@@ -30,8 +30,8 @@ PLATE_LEFT = 0.55     # met3 strip left of capm for the via2 and via3 landings
 PLATE_BELOW = 0.3     # met3 below capm so that the lowest track's via2 is enclosed
 PLATE_ABOVE = 0.9     # met3 above capm over the upper tracks
 PLATE_EDGE = 0.14     # capm.3
-RAIL = {"TOP": (0.9, 2.1), "LT": (1.2, 1.8)}   # met4 rails over the middle of capm
-VIAS = {"TOP": [1.0, 1.4, 1.8], "LT": [1.4]}   # via3 columns under them
+RAIL = (1.2, 1.8)     # met4 rail over the middle of capm, via3 below it
+RAIL_VIAS = [1.4]
 TRACK_W, SHIELD_W, TRACK_SPACE, TRACK_Y0 = 0.28, 0.14, 0.14, -0.25
 TRUNK_W, TRUNK_PITCH = 0.32, 0.6
 BUS_W = 1.6
@@ -158,23 +158,23 @@ def main():
             xa, ya = x - offset, y - offset
             d.rect(CAPM, xa, ya, xa + BRIDGE, ya + BRIDGE)
             d.rect(MET3, xa - PLATE_EDGE, ya - PLATE_EDGE, xa + BRIDGE + PLATE_EDGE, ya + BRIDGE + 0.6)
-            capm_vias(d, x, ya, BRIDGE, VIAS["LT"])
-            for cx in VIAS["TOP"]:
+            capm_vias(d, x, ya, BRIDGE, RAIL_VIAS)
+            for cx in RAIL_VIAS:
                 d.cut(VIA3, x + cx, ya + BRIDGE + 0.28, 0.2)
             rails.setdefault(col, []).append((f"LT{side}", y, ya + BRIDGE - 0.15))
             rails[col].append((f"TOP{side}", ya + BRIDGE + 0.2, y))
             shields.append((grid_row, xa - PLATE_EDGE - 0.3, xa + BRIDGE + PLATE_EDGE + 0.3, ya))
             continue
         draw_unit(d, x, y)
-        capm_vias(d, x, y, UNIT, VIAS[net[:-1]])
+        capm_vias(d, x, y, UNIT, RAIL_VIAS)
         rails.setdefault(col, []).append((net, y + 0.3, y + 2.7))
         tracks.setdefault((grid_row, bottom_net(side, bit)), []).append(x)
 
     # TOP-PLATE RAILS
     # Each column carries one side. Its MSB rail runs up over the ring to a met5 bus, and
     # its LSB rail down to a met4 strap inside the ring, so top plates never pass over a
-    # bottom-plate route. The LT rails are narrow and stop short of the ring to keep C_PB
-    # small.
+    # bottom-plate route. The rails are narrow, and the LT rails stop short of the ring,
+    # to keep the top plates' parasitics (C_PB above all) small.
     _, y_ring_top = origin(0, 0)
     bus_y = {"TOPP": y_ring_top + UNIT + PLATE_EDGE + 1.2,
              "TOPN": y_ring_top + UNIT + PLATE_EDGE + 1.2 + 2 * BUS_W}
@@ -185,16 +185,17 @@ def main():
         for net in {p[0] for p in pieces}:
             lows = [p[1] for p in pieces if p[0] == net]
             highs = [p[2] for p in pieces if p[0] == net]
-            kind = net[:-1]
-            if kind == "TOP":
+            if net.startswith("TOP"):
                 yb = bus_y[net]
                 low, high = min(lows), yb + BUS_W / 2 + 0.59
+                d.rect(MET4, x + 0.9, yb + BUS_W / 2 - 0.59, x + 2.1, high)   # via4 landing
                 d.cut(VIA4, x + 1.1, yb + BUS_W / 2 - 0.4, 0.8)
+                ends.setdefault(net, []).extend([x + 0.9, x + 2.1])
             else:
                 low, high = strap_y, max(highs)
-            d.rect(MET4, x + RAIL[kind][0], low, x + RAIL[kind][1], high)
-            ends.setdefault(net, []).append(x + RAIL[kind][0])
-            ends[net].append(x + RAIL[kind][1])
+            d.rect(MET4, x + RAIL[0], low, x + RAIL[1], high)
+            ends.setdefault(net, []).append(x + RAIL[0])
+            ends[net].append(x + RAIL[1])
     for net in ("TOPP", "TOPN"):
         yb = bus_y[net]
         d.rect(MET5, min(ends[net]) - 0.3, yb, max(ends[net]) + 0.3, yb + BUS_W)

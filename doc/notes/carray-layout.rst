@@ -23,9 +23,11 @@ ring of 52 dummy units whose plates are both on VSSA (LVS drops them).
 - Ca (P and N) sits in the MSB row next to the middle of the array, with the LSB dummy
   directly below it and the LSB 1 Cu unit in the dummy's partner slot.
 
-Every column carries one side. Its MSB units hang on a 1.2 um met4 rail that runs up over
-the ring to the TOPP or TOPN bus on met5. Its LSB units hang on a 0.6 um met4 rail that
-runs down to a met4 strap in the row gap above the bottom ring, one strap for each side.
+Every column carries one side. Its MSB units hang on a 0.6 um met4 rail that runs up over
+the ring to the TOPP or TOPN bus on met5, widening to 1.2 um only at the via4. Its LSB
+units hang on a 0.6 um met4 rail that runs down to a met4 strap in the row gap above the
+bottom ring, one strap for each side. Both kinds of rail add the same parasitic to each
+unit (about 0.7 fF to its own bottom plate), which keeps the MSB and LSB units alike.
 Ca's capm takes the LSB rail from below, and its bottom plate is reached by via3 from
 the MSB rail above.
 
@@ -64,15 +66,15 @@ corner while the MIM model moves (2.00, 2.23 and 1.78 fF/um2 and 0.19, 0.35 and
 0.03 fF/um at tt, ss and ff).
 
 ==================================================  ====================================
-Figure (extracted, B = 3.31 um)                     Value
+Figure (extracted, B = 3.29 um)                     Value
 ==================================================  ====================================
 Area (bounding box)                                 101.2 x 59.9 um, 6063 um2
 C_PB on LTP: substrate, VSSA, LTN, TOPN             4.2 + 2.4 + 0.38 + 0.16 = 7.2 fF
 LTP to the dummy plate (on VCM)                     0.78 fF
 LTP to its own LSB bottom plates                    0.74 fF a unit, 23.7 fF in all
-TOPP: TOPN, VSSA, substrate                         15.8, 13.4 and 7.1 fF
-TOPP to its own MSB bottom plates                   0.93 fF a unit, 28.7 fF in all
-Nmc, array alone (carray bench, tt, ss, ff)         3.46, 3.47, 3.42; mid-scale gap 6
+TOPP: TOPN, VSSA, substrate                         14.0, 11.7 and 7.1 fF
+TOPP to its own MSB bottom plates                   0.71 fF a unit, 21.9 fF in all
+Nmc, array alone (carray bench, tt, ss, ff)         3.47, 3.44, 3.47; mid-scale gap 6
 Nmc, dac bench, two samples at tt                   3.34, 3.38; gap 6, 3 codes a region
 Nmc, dac bench, two samples at ff                   3.32, 3.35; gap 6, 3 codes a region
 ==================================================  ====================================
