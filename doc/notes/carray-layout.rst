@@ -75,8 +75,8 @@ LTP to its own LSB bottom plates                    0.74 fF a unit, 23.7 fF in a
 TOPP: TOPN, VSSA, substrate                         14.0, 11.7 and 7.1 fF
 TOPP to its own MSB bottom plates                   0.71 fF a unit, 21.9 fF in all
 Nmc, array alone (carray bench, tt, ss, ff)         3.47, 3.44, 3.47; mid-scale gap 6
-Nmc, dac bench, two samples at tt                   3.34, 3.38; gap 6, 3 codes a region
-Nmc, dac bench, two samples at ff                   3.32, 3.35; gap 6, 3 codes a region
+Nmc, dac bench, two samples at tt                   3.42, 3.37; gap 6, 3 codes a region
+Nmc, dac bench, two samples at ff                   3.46, 3.38; gap 6, 3.13 and 3 a region
 ==================================================  ====================================
 
 At ss the dac bench reads too many missing codes because of the LSB VCM gates in

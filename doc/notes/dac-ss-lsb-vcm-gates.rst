@@ -1,11 +1,12 @@
 Missing codes at ss jump to 5.9 on the extracted DAC
 ===================================================
 
-With the extracted array (B = 3.31 um) in the dac bench, the mean count of missing codes
-read 3.81 at tt and ff but 5.875 at ss (two samples each), over the locked limit of 5,
-with 5 codes absent in every reachable region and a mid-scale gap of 10. The LSB weights
-at ss also spread between samples by up to 9 % (the 2 Cu pair), where the array alone,
-driven through 500 ohm, gave Nmc of 3.46, 3.47 and 3.42 at tt, ss and ff.
+With the extracted array (B = 3.29 um) in the dac bench, the mean count of missing codes
+read 3.81 to 3.94 at tt and ff but 5.75 to 5.875 at ss (two samples each), over the
+locked limit of 5, with 5 codes absent in every reachable region and a mid-scale gap of
+10. The LSB weights at ss also spread between samples by up to 9 % (the 2 Cu pair),
+where the array alone, driven through 500 ohm, gave Nmc of 3.47, 3.44 and 3.47 at tt,
+ss and ff.
 
 Cause
   At ss and -40 C the VCM gates of the LSB slices in crucal_dacsw (1 um low-Vt NMOS, the
@@ -20,6 +21,6 @@ Cause
 Fix
   Not made on this branch, since crucal_dacsw belongs to another block. With the VCM
   gate of the 16 Cu LSB slice at wt=4 and of the 8 Cu slice at wt=2 (as in the MSB
-  slices), the dac bench on the extracted array read 3.81 at ss (two samples, Nmc 3.36
-  and 3.40 from the weights, mid-scale gap 6, every reachable region 3 codes) and 3.81
-  at tt.
+  slices), the dac bench on the extracted array read 3.81 and 3.84 at ss (two samples,
+  Nmc 3.40 and 3.35 from the weights, mid-scale gap 6, every reachable region 3 codes).
+  An earlier run with B = 3.31 um gave the same mean at tt with and without the change.
