@@ -6,8 +6,7 @@ to bottom, P and N columns alternating in the LSB rows as in the MSB rows, LTP a
 on two met5 buses under the array) gave 15.8 fF from LTP to LTN, 10.1 fF from LTP to
 VSSA and 8.0 fF from LTP to the substrate. Because the LTP to LTN coupling counts twice
 for a differential signal, the LSB top node carried about 50 fF of dead capacitance
-against the 15 fF budget for C_PB, and Nmc would have needed a Ca near
-1.25 Cu.
+against the 15 fF budget for C_PB, and Nmc would have needed a Ca near 1.25 Cu.
 
 Cause
   Each LSB rail on met4 ran about 30 um beside a rail of the other side 4 um away
