@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim test sim-cal sim-convert mismatch clean
+.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch clean
 
 all: sim-cal sim-convert
 
@@ -21,6 +21,15 @@ analog/crucal_carray.spice: analog/carray.py
 benches/ripple_source.sp: benches/ripple_source.py
 	python3 benches/ripple_source.py
 
+layout: $(BUILD)/layout/crucal_carray.gds
+
+$(BUILD)/layout/crucal_carray.gds: layout/carray.py analog/carray.py
+	python3 layout/carray.py
+
+# The committed picture of the array, redrawn with KLayout's Python module.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/carray_png.py
+
 # Main job: the calibration at tt (recovered against the DAC's own count), then the
 # sixteen DC inputs of tests/cases/convert_dc.sp with NMC_SUM preloaded.
 sim-cal: cosim analog/crucal_carray.spice
@@ -29,14 +38,16 @@ sim-cal: cosim analog/crucal_carray.spice
 sim-convert: cosim analog/crucal_carray.spice
 	signoff sim signoff/crucal.toml convert --corner tt
 
-test: cosim analog/crucal_carray.spice
+# Both configurations run even when the first fails, so that CI shows every verdict.
+test: cosim analog/crucal_carray.spice layout
 	python3 -m pytest -q tests
-	signoff run signoff/crucal.toml
+	status=0; for config in signoff/carray.toml signoff/crucal.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
 
 # The DAC and pump rows with 30 mismatch samples at ss and ff; the table goes to
 # doc/mismatch.rst, failures too. About three hours of CPU, so not part of CI.
-mismatch: cosim analog/crucal_carray.spice
+mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py
