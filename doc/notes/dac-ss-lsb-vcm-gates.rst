@@ -19,8 +19,10 @@ Cause
   Within a conversion the same kick lands half a cycle before a decision.
 
 Fix
-  Not made on this branch, since crucal_dacsw belongs to another block. With the VCM
-  gate of the 16 Cu LSB slice at wt=4 and of the 8 Cu slice at wt=2 (as in the MSB
-  slices), the dac bench on the extracted array read 3.81 and 3.84 at ss (two samples,
-  Nmc 3.40 and 3.35 from the weights, mid-scale gap 6, every reachable region 3 codes).
-  An earlier run with B = 3.31 um gave the same mean at tt with and without the change.
+  The VCM gates of the LSB slices now follow the MSB ones: the low-Vt NMOS is 0.75 um
+  a unit and at least 3 um, so 12 um on the 16 Cu pair and 6 um on the 8 Cu pair (the
+  same change fixed the DAC settling at ss, see dac-settling.rst). A nominal dac run at
+  ss on the extracted array then read a mean of 3 over the reachable regions, 3 codes
+  in every region and a mid-scale gap of 6. A trial with the first cut's slice widened
+  to wt=4 and wt=2 had given the same count at ss (3.81 and 3.84 before the mean was
+  limited to reachable regions, two samples).
