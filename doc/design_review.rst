@@ -134,3 +134,69 @@ Later cases
        0.6 LSB11, so the case did not hold for this design. The bench stays as two rows
        of the project's own.
      - pumpconv bench (pump_step_in_conversion_min and _max, ff, 5 samples)
+
+Review of the first landing
+---------------------------
+
+A reviewer read the first landing's netlists, benches and logic and ran short
+simulations at single corners. The rows below are the faults found and what now covers
+each. D3, the comparator offset, comes with the model and is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The missing-code mean counted regions 0 and 63, which lie wholly beyond
+       +/-VDDA now that only the MSB plates sample, as 32 absent codes each. Ideal
+       weights for Nmc 2.5 read 2.94 and an array losing 1.1 codes a region passed.
+     - major
+     - benches/daccodes.py leaves regions 0 and 63 out, since their lost codes sit at
+       the ends of the code range, and counts only codes between the first and last
+       reachable code.
+     - tests/test_daccodes.py (ideal Nmc 2.5 reads a mean of 2, Nmc 3.35 a mean of 3);
+       dac bench
+   * - D2
+     - Over 30 mismatch samples at ss the pump step ran from 0.213 to 0.561 LSB11,
+       because the packet was a weak-inversion current of one W 0.42 / L 1 device.
+     - major
+     - PUMP_FIX
+     - pump rows (10 samples at tt, ss, ff); pumpconv rows; ``make mismatch``
+       (doc/mismatch.rst)
+   * - D4
+     - CI sat at its time-outs: 38 min and about 200 CPU-minutes on 8 cores, ripple runs
+       of 25 min, and a busier run timed out on cal, ripple and convert.
+     - blocker
+     - CPU_FIX
+     - CPU_COVER
+   * - D5
+     - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
+       before the second and third decisions of a -905 LSB11 conversion.
+     - major
+     - The VCM gates' low-Vt NMOS is 0.75 um a unit and at least 3 um, in the MSB and
+       LSB slices alike, so plates kicked by a step return before the decision. The
+       top-plate and LSB-node reset PMOS became standard-Vt after the new bench found
+       them leaking at ff (note "Top plates leaked after a full-scale sample at ff").
+     - dacsettle bench, row dac_settling (at most 0.25 LSB11, tt, ss, ff); the first
+       cut read 3.39 LSB11 at ss on it
+   * - D6
+     - At ss the 16 Cu input gate reached 2.78 kohm at mid-rail, and a tracked 1 MHz
+       sine at 98 % of full scale had a THD of -54.5 dB.
+     - blocker
+     - Input gates of 3 um NMOS and 2 um PMOS a unit behind an inv_8 and an inv_16,
+       and an 8 um top-plate reset NMOS; still a transmission gate.
+     - track bench, row sampling_thd (at most -66 dB, tt, ss, ff); the first cut read
+       -54.7 dB at ss on it
+   * - D7
+     - cal.sp, convert.sp and ripple.sp repeated the converter instance, reset and
+       preload, and ripple.sp held a 30-line ripple source with no generator.
+     - minor
+     - benches/converter.sp and benches/preload.sp hold the shared lines;
+       benches/ripple_source.py writes benches/ripple_source.sp.
+     - tests/test_ripple_source.py (the committed source is the generator's output,
+       4 MHz, 100 mV, 1 ns edges, a quarter-cycle phase walk)
