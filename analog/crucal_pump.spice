@@ -1,76 +1,53 @@
 .subckt crucal_pump TOPP TOPN PUMP CAL_EN VDDA VSSA
 
-* PUMP DEVICE ON TOPN
-XPN drainn gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one replica unit, L 1 keeps the channel fast enough for a ns pulse
-XSN TOPN enb drainn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow for little overlap charge, L 0.5 for low off current
+* PUMP ON TOPN
+* Node x is precharged to VDDA while the series switch is open, then shared onto TOPN.
+* The packet is about C(x) (VDDA - TOPN) plus what the two gates inject, so Vt mismatch
+* enters only through the small injected part.
+XPN x chg VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.07 as=0.15 pd=0.36 ps=1.58 ; drain and overlap set the packet, width trims it; L 1 for low leakage in calibration
+XSN TOPN open x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.29 ; series switch, x drain shared with XPN; its channel charge lost to x at each opening offsets the cap corner
 
-* DUMMY ON TOPP
-XPP drainp VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XPN, gate tied off
-XSP TOPP enb drainp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XSN, switched with it
+* MATCHED OFF DEVICE ON TOPP
+* Both devices are always off, and the switch follows CAL_EN, so both plates leak alike.
+XPP xd VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.07 as=0.15 pd=0.36 ps=1.58 ; copy of XPN, gate tied off
+XSP TOPP enb xd VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.29 ; copy of XSN
 
-* REPLICA
-* Forty copies of the pump unit charge the ramp node. The pulse ends when the ramp
-* reaches the trip point of XTRIP, so the packet is about 1/40 of the ramp charge and
-* scales with VDDA. About half of the ramp capacitance is the replica drains and their
-* gate overlap, which track the pump device. Drains are shared in pairs.
-XR1 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42 ; unit of 40, matched to XPN
-XR2 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR3 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR4 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR5 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR6 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR7 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR8 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR9 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR10 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR11 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR12 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR13 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR14 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR15 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR16 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR17 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR18 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR19 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR20 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR21 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR22 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR23 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR24 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR25 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR26 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR27 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR28 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR29 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR30 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR31 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR32 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR33 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR34 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR35 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR36 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR37 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR38 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR39 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XR40 ramp gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XCR ramp VSSA sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 ; about 5.4 fF, trimmed for a 0.35 LSB step at tt
-XRST ramp reset VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, clears the ramp between pulses
-
-* GATE BIAS
-* The gate only falls to one diode drop below VDDA, so the pump runs at about 0.1 uA
-* and the pulse lasts several ns. The sink draws current only while firing.
-XBIAS gate gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide short diode, holds the gate near the threshold
-XSINK gate fire VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits the diode current to a few uA
-XPULL gate fire VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the pump off within about 0.1 ns
-
-* ONE-SHOT
-* The pulse starts from go, one gate after reset falls, so the ramp is released
-* before the pump turns on. PUMP falling ends a pulse that has not tripped.
+* SEQUENCE
+* open rises as soon as PUMP and CAL_EN are high; chg falls four gates later. After
+* PUMP falls, chg rises and open falls only after the third delay stage.
 XENB CAL_EN VSSA VSSA VDDA VDDA enb sky130_fd_sc_hd__inv_1
-XARM PUMP CAL_EN VSSA VSSA VDDA VDDA reset sky130_fd_sc_hd__nand2_1
-XGO reset VSSA VSSA VDDA VDDA go sky130_fd_sc_hd__inv_1
-XTRIP ramp VSSA VSSA VDDA VDDA trip sky130_fd_sc_hd__inv_1 ; trip point near VDDA/2
-XFIRE go trip VSSA VSSA VDDA VDDA fireb sky130_fd_sc_hd__nand2_1
-XDRV fireb VSSA VSSA VDDA VDDA fire sky130_fd_sc_hd__inv_2
+XFIREB PUMP CAL_EN VSSA VSSA VDDA VDDA fireb sky130_fd_sc_hd__nand2_1
+XFIRE fireb VSSA VSSA VDDA VDDA fire sky130_fd_sc_hd__inv_1
+XOPEN CAL_EN fireb idle VSSA VSSA VDDA VDDA open sky130_fd_sc_hd__nand3_1
+XO1 open VSSA VSSA VDDA VDDA open1 sky130_fd_sc_hd__inv_1
+XO2 open1 VSSA VSSA VDDA VDDA open2 sky130_fd_sc_hd__inv_1
+XO3 open2 VSSA VSSA VDDA VDDA open3 sky130_fd_sc_hd__inv_1
+XO4 open3 VSSA VSSA VDDA VDDA opend sky130_fd_sc_hd__inv_1
+XCHB fire opend VSSA VSSA VDDA VDDA chb sky130_fd_sc_hd__nand2_1
+XCH chb VSSA VSSA VDDA VDDA ch sky130_fd_sc_hd__inv_1
+
+* PRECHARGE GATE DRIVE
+* The gate falls only to one diode drop below VDDA, so XPN holds little channel charge,
+* and it rises slowly through the threshold so that this charge leaves through the
+* source rather than into x. A full-rail fast edge put 0.8 fC into x, twice the packet.
+XSINK chg ch VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; a few uA, only while charging
+XDIODE chg chg VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 times XPN, holds the gate near one threshold below VDDA
+XRISE chg ch VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, about 1 ns through the threshold
+XSNAP chg snapb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; closes the last 0.3 V once XPN is off
+XSNB ch ch2 VSSA VSSA VDDA VDDA snapb sky130_fd_sc_hd__or2_1
+
+* DELAY STAGES
+* Long-channel inverters, about 1 ns each at tt. The kit's delay gates fail the model's
+* parameter check at ss and -40 C.
+XT1P t1 ch VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT1N t1 ch VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT1 t1 VSSA VSSA VDDA VDDA ch1 sky130_fd_sc_hd__inv_1
+XT2P t2 ch1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2N t2 ch1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2 t2 VSSA VSSA VDDA VDDA ch2 sky130_fd_sc_hd__inv_1
+XT3P t3 ch2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3N t3 ch2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3 t3 VSSA VSSA VDDA VDDA ch3 sky130_fd_sc_hd__inv_1
+XIDLE ch3 VSSA VSSA VDDA VDDA idle sky130_fd_sc_hd__inv_1
 
 .ends crucal_pump

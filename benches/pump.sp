@@ -3,7 +3,7 @@ Crucal pump bench: the test-signal step over 64 pulses, and the drift with the p
 * The 1 Cu MSB pair is stepped UP and DN to find LSB11 (its step over 32). From 400 ns,
 * 64 PUMP pulses of one clock period come every 62.5 ns (two clock periods), and each
 * step of TOPN - TOPP is taken between the instants just before two pulses, so a pump
-* that lowers the code reads negative. Last, CAL_EN falls and the drift over 1 us is
+* that lowers the code reads negative. Last, CAL_EN falls and the drift over 250 ns is
 * read; a second, idle pump gives the off-state leakage into each plate.
 
 .include $ROOT/benches/harness.sp
@@ -64,7 +64,8 @@ Vdn0 dn0 0 0
 set num_threads=1
 option klu
 save v(xadc.topp) v(xadc.topn) i(vleak_p) i(vleak_n)
-tran 1n 5.5u
+* The step limit only bounds the idle stretches, since every edge sets its own steps.
+tran 10n 4.75u
 let vd = v(xadc.topn) - v(xadc.topp)
 
 * LSB11
@@ -97,11 +98,11 @@ echo "step_max_lsb = $&step_max"
 
 * DRIFT WITH THE PUMP OFF
 meas tran v_off_start find vd at=4.45u
-meas tran v_off_end find vd at=5.45u
-let drift = (v_off_end - v_off_start) / lsb
+meas tran v_off_end find vd at=4.7u
+let drift = (v_off_end - v_off_start) / lsb / 0.25
 echo "off_drift_lsb_per_us = $&drift"
-meas tran i_leak_n avg i(vleak_n) from=4.45u to=5.45u
-meas tran i_leak_p avg i(vleak_p) from=4.45u to=5.45u
+meas tran i_leak_n avg i(vleak_n) from=4.45u to=4.7u
+meas tran i_leak_p avg i(vleak_p) from=4.45u to=4.7u
 let leak_na = max(abs(i_leak_n), abs(i_leak_p)) * 1e9
 echo "off_leak_na = $&leak_na"
 .endc

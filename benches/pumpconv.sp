@@ -74,7 +74,8 @@ Rdn0 dn0_src dn0 50
 set num_threads=1
 option klu
 save v(xadc.topp) v(xadc.topn)
-tran 1n 8.55u
+* The step limit only bounds the idle stretches, since every edge sets its own steps.
+tran 10n 8.55u
 let vd = v(xadc.topn) - v(xadc.topp)
 
 * LSB11
