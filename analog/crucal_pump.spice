@@ -3,7 +3,9 @@
 * PUMP ON TOPN
 * Node x is precharged to VDDA while the series switch is open, then shared onto TOPN.
 * The packet is about C(x) (VDDA - TOPN) plus what the two gates inject, so Vt mismatch
-* enters only through the small injected part.
+* enters only through the small injected part. C(x) is about 0.4 fF: x must be drawn as
+* one uncontacted diffusion shared by XPN and XSN, since each 0.1 fF of wire on it adds
+* about 0.08 LSB11 to the step.
 XPN x chg VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.07 as=0.15 pd=0.36 ps=1.58 ; drain and overlap set the packet, width trims it; L 1 for low leakage in calibration
 XSN TOPN open x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.29 ; series switch, x drain shared with XPN; its channel charge lost to x at each opening offsets the cap corner
 
