@@ -21,3 +21,19 @@ Fix
   each opening, which gives a step sigma of 1 to 2 %. The precharge switch is held close
   to its threshold while on and released slowly (see pump-precharge-injection.rst),
   so its own mismatch hardly counts.
+
+Ten fixed-seed samples on the schematic then gave these steps over the first 64
+pulses (pump bench), and with conversions between the pulses (pumpconv bench, five
+samples):
+
+======== ======= ============= =============
+Bench    Corner  Least (LSB11) Most (LSB11)
+======== ======= ============= =============
+pump     tt      0.356         0.395
+pump     ss      0.309         0.323
+pump     ff      0.340         0.402
+pumpconv ff      0.369         0.395
+======== ======= ============= =============
+
+The 64 steps of one sample spread over about 0.045 LSB11 at ff and 0.01 LSB11 at ss.
+The off-state leakage into either plate stays below 0.0014 nA at ff.
