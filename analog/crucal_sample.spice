@@ -4,12 +4,10 @@
 * DRIVERS
 * SMPD carries about 0.3 pF of NMOS gate and SMPB about 0.4 pF of PMOS gate, so each
 * gets its own large inverter; the skew between them falls after the top plates open.
-* They run on VDDA: held on VDDD, SMPB carried the driver ripple through the PMOS
-* overlap onto every MSB bottom plate while converting.
-XSA SMP VSSA VSSA VDDA VDDA SMPA sky130_fd_sc_hd__inv_2
-XSD SMPA VSSA VSSA VDDA VDDA SMPD sky130_fd_sc_hd__inv_8
-XSC SMPA VSSA VSSA VDDA VDDA SMPC sky130_fd_sc_hd__inv_2
-XSB SMPC VSSA VSSA VDDA VDDA SMPB sky130_fd_sc_hd__inv_16
+XSA SMP VSSD VSSD VDDD VDDD SMPA sky130_fd_sc_hd__inv_2
+XSD SMPA VSSD VSSD VDDD VDDD SMPD sky130_fd_sc_hd__inv_8
+XSC SMPA VSSD VSSD VDDD VDDD SMPC sky130_fd_sc_hd__inv_2
+XSB SMPC VSSD VSSD VDDD VDDD SMPB sky130_fd_sc_hd__inv_16
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
 
