@@ -78,6 +78,8 @@ def rst(summary, commit, seconds):
 
 
 def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
     rows = []
     start = os.times()
     for bench, corner in RUNS:
@@ -90,8 +92,6 @@ def main():
     summary = summarise(rows)
     if not summary:
         raise SystemExit("no mismatch figures were read")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
     (ROOT / "doc/mismatch.rst").write_text(rst(summary, commit, seconds))
     return 0
 
