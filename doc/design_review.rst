@@ -67,9 +67,10 @@ Plan review
    * - R8
      - 2 x 2 um units with 36 fF of C_PB spread Nmc from 2.57 to 4.16 over corners.
      - major
-     - 3 x 3 um units, C_PB of 8 fF estimated in the wire loads, Ca re-sized from
-       the extraction once drawn.
-     - dac bench at every corner, on the schematic; the extraction is not drawn yet.
+     - 3 x 3 um units; the drawn array has 7.2 fF of extracted C_PB, and Ca was
+       re-sized to 3.29 um from it.
+     - dac bench on the C-only extraction of crucal_carray at every corner, ten
+       samples; carray bench (mid-scale gap of the array alone)
    * - R9
      - The settle bench read its error at the wrong instant.
      - minor
@@ -86,9 +87,9 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - CI wall time on a clean clone: 25 min and then 38 min on 8 cores for the same
-       benches; the ripple runs took 17 to 25 min and the cal runs up to 16 min, over
-       the 15 min allowed; listed in signoff/pending
+     - Not met: the clean-clone CI run of commit ee67d2f took 47 min on 8 cores and
+       259 CPU-minutes, with cal, ripple and convert runs over 15 min (row D4 below;
+       pending row ripple-run-time)
 
 Later cases
 -----------
@@ -165,15 +166,25 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
      - Over 30 mismatch samples at ss the pump step ran from 0.213 to 0.561 LSB11,
        because the packet was a weak-inversion current of one W 0.42 / L 1 device.
      - major
-     - PUMP_FIX
+     - The packet is the charge of a node precharged to VDDA and shared onto TOPN
+       through the series switch, so Vt mismatch moves only the small injected charge.
+       Ten samples on the schematic gave 0.309 to 0.402 LSB11 over tt, ss and ff, a
+       sigma of 1 to 1.5 % (note "Pump step spread over mismatch at ss").
      - pump rows (10 samples at tt, ss, ff); pumpconv rows; ``make mismatch``
        (doc/mismatch.rst)
    * - D4
      - CI sat at its time-outs: 38 min and about 200 CPU-minutes on 8 cores, ripple runs
        of 25 min, and a busier run timed out on cal, ripple and convert.
      - blocker
-     - CPU_FIX
-     - CPU_COVER
+     - ``rusage`` put the time in device evaluation at the clock edges (note "Whole-
+       converter benches ran into their time-outs"). The ripple and convert decks set
+       xtrtol=7 and chgtol=1e-13, the cal deck keeps trtol 1 with chgtol=1e-13, and
+       the dac and pump decks set chgtol=1e-13; none of the checked figures moved by a
+       tenth of its margin. The budget is still not met.
+     - Not met. The clean-clone CI run of commit ee67d2f took 259 CPU-minutes and
+       47 min on 8 cores; the longest runs were cal at ss (32 min), ripple (21 min)
+       and convert (10 min). Pending row ripple-run-time; per-bench times in the
+       README
    * - D5
      - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
        before the second and third decisions of a -905 LSB11 conversion.
