@@ -3,8 +3,8 @@ Crucal carray bench: bit weights of the drawn array alone, plates driven through
 * pair against the smaller MSB pairs set the other way, every pattern followed by its
 * mirror 60 ns later, and half the difference taken. benches/daccodes.py turns the
 * weights into the code map. The top plates and LSB top nodes are reset to VCM through
-* kit transmission gates, as in crucal_sample and crucal_dacsw, and left floating from
-* 100 ns on.
+* transmission gates of the first cut's reset sizes (low-Vt PMOS, which crucal_sample
+* and crucal_dacsw no longer use), and left floating from 100 ns on.
 
 .include $ROOT/benches/harness.sp
 Vripple vddd_rip 0 0
