@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch clean
+.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch crossed clean
 
 all: sim-cal sim-convert
 
@@ -51,3 +51,9 @@ clean:
 # doc/mismatch.rst, failures too. About three hours of CPU, so not part of CI.
 mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py
+
+# The shortest bench of each block at eight crossed corners of process, supply,
+# temperature and passives, without mismatch (note "Crossed corners"). About 25
+# CPU-minutes, so not part of CI.
+crossed: analog/crucal_carray.spice layout
+	signoff run signoff/crossed.toml
