@@ -56,4 +56,4 @@ mismatch: cosim analog/crucal_carray.spice layout
 # temperature and passives, without mismatch (note "Crossed corners"). About 25
 # CPU-minutes, so not part of CI.
 crossed: analog/crucal_carray.spice layout
-	signoff run signoff/crossed.toml
+	signoff run sweeps/crossed.toml

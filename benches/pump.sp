@@ -19,14 +19,6 @@ XLN cmp_n vssd vssd vddd vddd cmp_n_load sky130_fd_sc_hd__inv_1
 Vinp vinp_src 0 {vdd/2}
 Vinn vinn_src 0 {vdd/2}
 
-* OFF-STATE LEAKAGE
-* A second pump, off (CAL_EN and PUMP low), with both plate pins held at VCM through
-* 0 V sources, so that its leakage into each plate is read as a current.
-XPOFF leak_p leak_n vssd vssd vdda vssa crucal_pump
-Vleak_p leak_p vcm_held 0
-Vleak_n leak_n vcm_held 0
-Vcm_held vcm_held 0 {vdd/2}
-
 * CONTROL
 * Logic levels with 200 ps edges through 50 ohm, as from the logic's output cells.
 Vrst rst_src 0 pwl(0 {vddd} 100n {vddd} 100.2n 0)
@@ -66,7 +58,7 @@ option klu
 * A charge tolerance of 0.1 pC, above every capacitor and device charge here, takes
 * 40 % off the run; at tt the steps moved by less than 0.01 LSB11.
 option chgtol=1e-13
-save v(xadc.topp) v(xadc.topn) i(vleak_p) i(vleak_n)
+save v(xadc.topp) v(xadc.topn)
 * The step limit only bounds the idle stretches, since every edge sets its own steps.
 tran 10n 4.75u
 let vd = v(xadc.topn) - v(xadc.topp)
@@ -104,9 +96,5 @@ meas tran v_off_start find vd at=4.45u
 meas tran v_off_end find vd at=4.7u
 let drift = (v_off_end - v_off_start) / lsb / 0.25
 echo "off_drift_lsb_per_us = $&drift"
-meas tran i_leak_n avg i(vleak_n) from=4.45u to=4.7u
-meas tran i_leak_p avg i(vleak_p) from=4.45u to=4.7u
-let leak_na = max(abs(i_leak_n), abs(i_leak_p)) * 1e9
-echo "off_leak_na = $&leak_na"
 .endc
 .end

@@ -70,11 +70,12 @@ switches have the least overdrive and carry the most charge.
 Benches
 -------
 
-signoff/crossed.toml reuses the decks of the main configuration unchanged: dac (with
+sweeps/crossed.toml reuses the decks of the main configuration unchanged: dac (with
 its code map) for the DAC and its switches, pump for the pump, settle and track for the
 input gates, dacsettle for the switches at a decision, and noise for the comparator.
 Its rows carry the limits of the matching rows of the main configuration, without
-mismatch samples. It is not part of CI and runs with ``make crossed``.
+mismatch samples. It is a sweep outside CI, kept out of signoff/ so that CI's run of every configuration
+there leaves it out, and it runs with ``make crossed``.
 
 Every figure but the comparator noise comes from the C-only extraction of the drawn
 crucal_carray, with the other blocks as schematics (transistors with estimated wire
@@ -85,7 +86,8 @@ Results
 -------
 
 The figures below come from one ``signoff run signoff/crossed.toml -j 2 --out
-build/signoff/crossed``, made on commit 3b7a078 with this configuration added. It
+build/signoff/crossed``, made on commit 3b7a078 with this configuration added (then at signoff/crossed.toml,
+and with the pump deck that still held the idle pump for the leakage figure). It
 ended in SIGNOFF PASS, and no row was missed at any corner. For comparison, the last
 three lines come from a scratch configuration (not committed) that ran the same benches
 and rows, nominal, at the locked corners.

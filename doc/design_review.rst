@@ -80,8 +80,8 @@ Plan review
      - Pump leakage at ff/85 C (about 0.4 nA) rivals the pump charge.
      - major
      - Long-channel pump device behind a series switch that is off in normal mode.
-     - pump bench at ff (step_max_lsb, and off_leak_na from an idle pump with its plate
-       pins held at VCM)
+     - pump bench at ff (step_max_lsb); pumpleak bench and row pump_off_leakage (an
+       idle pump with its plate pins held at VCM, at most 0.05 nA at tt, ss and ff)
    * - R11
      - The CPU time was near CI's limit on two cores.
      - minor
@@ -135,6 +135,17 @@ Later cases
        0.6 LSB11, so the case did not hold for this design. The bench stays as two rows
        of the project's own.
      - pumpconv bench (pump_step_in_conversion_min and _max, ff, 5 samples)
+   * - S5
+     - The locked corners pair slow transistors with high res/cap and fast ones with
+       low res/cap, which hides a mechanism that cancels along that pairing, such as
+       the pump packet against the MIM capacitance, or one that peaks in a skewed
+       process.
+     - major
+     - No change was needed. The shortest bench of each block ran at eight crossings
+       (ss at 1.98 V, ff at 1.62 V and 85 C, each with the other passives, sf, fs, ss
+       hot, ff cold) and met every row; the least pump step was 0.253 LSB11 at ff with
+       high res/cap (note "Crossed corners").
+     - ``make crossed`` (sweeps/crossed.toml), outside CI
 
 Review of the first landing
 ---------------------------
