@@ -24,12 +24,11 @@ Vnmc0 nmc_in0 0 0
 .control
 set num_threads=1
 option klu
-* The staircase steps by 0.4 LSB11 and is read across many conversions, so trtol stays
-* at the 1 that d_cosim sets: with 7 the steps scattered by up to 10 % and the count
-* moved by one.
-* A charge tolerance of 0.1 pC, above every capacitor and device charge here, kept the
-* steps within 1 % and the count, and halved the run.
-option chgtol=1e-13
+* STEP CONTROL
+* Gear with trtol 14 and the default charge tolerance keeps the steps short across the
+* latch's regeneration, where looser control let decisions go against the input.
+option method=gear
+set xtrtol=14
 save v(total0) v(total1) v(total2) v(total3) v(count0) v(count1) v(count2) v(count3)
 + v(span0) v(span1) v(span2) v(span3) v(span4) v(span5) v(span6) v(span7) v(cal_fail)
 + v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10)

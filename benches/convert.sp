@@ -25,12 +25,11 @@ Vinn vinn_src 0 pwl(0 {vdd/2 - x0*vdd/992/2} 573.75n {vdd/2 - x0*vdd/992/2} 574.
 .control
 set num_threads=1
 option klu
-* d_cosim would lower trtol to 1 in the whole circuit; keep the analog benches' 7.
-set xtrtol=7
-* Every capacitor and device charge here lies below 0.1 pC, so a charge tolerance of
-* 0.1 pC loosens the step control on all of them. It took 40 % of the time points off
-* a 4-conversion run of this converter and moved none of its codes.
-option chgtol=1e-13
+* STEP CONTROL
+* Gear with trtol 14 and the default charge tolerance keeps the steps short across the
+* latch's regeneration, where looser control let decisions go against the input.
+option method=gear
+set xtrtol=14
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src i(vdda_src) i(vcm_src)
 tran 1n 8.15u
 

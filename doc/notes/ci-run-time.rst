@@ -34,10 +34,28 @@ Cause
   time").
 
 Fix
-  - The ripple and convert decks set ``xtrtol=7`` and ``chgtol=1e-13``; the cal deck
-    keeps trtol 1 and sets ``chgtol=1e-13``; the dac deck sets ``chgtol=1e-13``,
-    which moved no weight by more than 3 uV.
+  - The dac deck sets ``chgtol=1e-13``, which moved no weight by more than 3 uV.
   - The pump and pumpconv decks set ``chgtol=1e-13`` as well. A pump run at tt went
     from 197 to 113 CPU-seconds, and its least and greatest steps moved by 0.004 and
     0.007 LSB11.
+  - The idle pump that gave the off-state leakage left the pump deck for a deck of
+    its own (pumpleak, 2 s a run). Its 56 devices had been evaluated through all 30
+    pump runs, and a pump run at tt went from about 62 to 45 CPU-seconds, with the
+    least and greatest steps moved by 0.0012 and 0.002 LSB11.
+  - The whole-converter decks (cal, convert, ripple) first ran trapezoidal steps with
+    trtol 7 and ``chgtol=1e-13`` (cal with trtol 1). That let the comparator's latch
+    decide against its input (note "Ripple code at ss came from the step control, not
+    the circuit"). They now run Gear integration with trtol 14 and the default charge
+    tolerance. A cal run at ss took 8.1 CPU-minutes against 10.6 before, with the same
+    count; a convert run at tt 5.3 against 3.8.
   - The long benches are listed first in signoff/crucal.toml, so they start first.
+
+Measured on a quiet machine
+  The CI run that found these times shared the machine with a ``make mismatch`` run,
+  which more than doubled the wall time of each run. Runs with at most five others
+  on the 8-core machine, with ``signoff sim`` at one corner and the times from
+  ``/usr/bin/time``, took these CPU-minutes before the step-control change: pump 0.75
+  a run (1.0 with the idle pump), dac 0.33, pumpconv 1.3 at ff, cal 7.5, 10.6 and 8.3
+  at tt, ss and ff, ripple 11.1 at ss, convert 3.8 at tt, and settle, track,
+  dacsettle and noise together 1.3 at ss. With the locked sample counts that adds up
+  to about 110 CPU-minutes for the whole sign-off.
