@@ -25,10 +25,10 @@ Vnmc0 nmc_in0 0 0
 set num_threads=1
 option klu
 * STEP CONTROL
-* Gear with trtol 14 and the default charge tolerance keeps the steps short across the
+* Gear with trtol 10 and the default charge tolerance keeps the steps short across the
 * latch's regeneration, where looser control let decisions go against the input.
 option method=gear
-set xtrtol=14
+set xtrtol=10
 save v(total0) v(total1) v(total2) v(total3) v(count0) v(count1) v(count2) v(count3)
 + v(span0) v(span1) v(span2) v(span3) v(span4) v(span5) v(span6) v(span7) v(cal_fail)
 + v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10)
