@@ -4,10 +4,13 @@
 * DRIVERS
 * SMPD carries about 0.3 pF of NMOS gate and SMPB about 0.4 pF of PMOS gate, so each
 * gets its own large inverter; the skew between them falls after the top plates open.
+* SMPB switches on VDDA. While converting, the 16 Cu pair's low-Vt PMOS leaks about
+* 5 uA at ff and 85 C from a plate held at VDDA, because its gate sits at the plate's
+* own level. On VDDD the driver ripple modulated that leak and moved the plate by 5 mV.
 XSA SMP VSSD VSSD VDDD VDDD SMPA sky130_fd_sc_hd__inv_2
 XSD SMPA VSSD VSSD VDDD VDDD SMPD sky130_fd_sc_hd__inv_8
-XSC SMPA VSSD VSSD VDDD VDDD SMPC sky130_fd_sc_hd__inv_2
-XSB SMPC VSSD VSSD VDDD VDDD SMPB sky130_fd_sc_hd__inv_16
+XSC SMPA VSSA VSSA VDDA VDDA SMPC sky130_fd_sc_hd__inv_2
+XSB SMPC VSSA VSSA VDDA VDDA SMPB sky130_fd_sc_hd__inv_16
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
 
