@@ -44,9 +44,9 @@ Fix
     least and greatest steps moved by 0.0012 and 0.002 LSB11.
   - The whole-converter decks (cal, convert, ripple) first ran trapezoidal steps with
     trtol 7 and ``chgtol=1e-13`` (cal with trtol 1). That let the comparator's latch
-    decide against its input (note "Ripple code at ss came from the step control, not
-    the circuit"). They now run Gear integration with trtol 10 and the default charge
-    tolerance, since trtol 14 still missed decisions of 1 mV at ff. With trtol 14 a cal
+    decide against its input (note "Ripple code moved with the step control and with
+    an input-gate leak at ff"). They now run Gear integration with trtol 10 and the
+    default charge tolerance, since trtol 14 still missed decisions of 1 mV at ff. With trtol 14 a cal
     run at ss took 8.1 CPU-minutes against 10.6 before, with the same count, and a
     convert run at tt 5.3 against 3.8; trtol 10 costs somewhat more.
   - The long benches are listed first in signoff/crucal.toml, so they start first.
