@@ -146,6 +146,18 @@ Later cases
        hot, ff cold) and met every row; the least pump step was 0.253 LSB11 at ff with
        high res/cap (note "Crossed corners").
      - ``make crossed`` (sweeps/crossed.toml), outside CI
+   * - S6
+     - The ripple bench read 2 LSB at ss and 1 at ff after the wider input gates
+       landed. Under trapezoidal steps with trtol 7 and a 0.1 pC charge tolerance the
+       step grew across the latch's regeneration and 59 of 396 decisions at ss went
+       against the input; at ff the ripple on SMPB also modulated the leak of the
+       low-Vt input PMOS from a plate held at VDDA.
+     - major
+     - The whole-converter decks run Gear steps with trtol 10 and the default charge
+       tolerance, which decided as a trtol 1 run at ss and ff; SMPB's inverters run on
+       VDDA (note "Ripple code moved with the step control and with an input-gate leak
+       at ff").
+     - ripple bench (0 LSB at tt, ss and ff); cal and convert benches
 
 Review of the first landing
 ---------------------------
