@@ -41,3 +41,6 @@ Fix
     from 197 to 113 CPU-seconds, and its least and greatest steps moved by 0.004 and
     0.007 LSB11.
   - The long benches are listed first in signoff/crucal.toml, so they start first.
+  - The ripple deck later moved to Gear steps with trtol 10 and the default charge
+    tolerance, because trtol 7 with 0.1 pC let its comparator decide against its input
+    (note "Ripple code moved with the step control and with an input-gate leak at ff").

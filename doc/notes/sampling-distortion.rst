@@ -24,4 +24,6 @@ first cut's reset gates, not committed: four times both gave -69.4 dB, eight tim
 NMOS and two times the PMOS -69.7 dB). The wider gates add no error to the held charge: they open half a cycle
 after the top plates, and the charge they inject lands on bottom plates that the VCM
 gates then drive. Their leakage at ff runs between VINP and bottom plates that the DAC
-switches hold, so it reaches neither the top plates nor the sampled charge.
+switches hold, so it reaches neither the top plates nor the sampled charge. Through the
+plate's own switch it does hold a plate on VDDA 6.3 mV low at ff (note "Ripple code moved
+with the step control and with an input-gate leak at ff").
