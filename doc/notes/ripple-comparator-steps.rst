@@ -109,6 +109,21 @@ gear, trtol 14, old              0       0    1       884, 839, 815
 gear, trtol 10, SMPB on VDDA     0       0    0       665, 673, 706
 ================================ ======= ==== ======= ===================
 
+The new deck and netlist, whole runs with the decisions printed:
+
+====== ========= ================ ============ ========= ===========
+Corner DOUT dev  Wrong decisions  Largest (mV) CPU (s)   Iterations
+====== ========= ================ ============ ========= ===========
+tt     0         2                0.54         912       548,758
+ss     0         0                             962       570,822
+ff     0         0                             701       556,733
+====== ========= ================ ============ ========= ===========
+
+That is 1.7 times the iterations of the old deck. The ss run took 673 s under signoff
+with about three other runs on the machine and 962 s here with about eight, so a run on
+a quiet machine takes about 13 min at 1.4 ms an iteration. No tt run with trtol 1 was
+made, so the two tt decisions of about 0.5 mV are not confirmed as numerical.
+
 With SMPB on VDDA the other rows on the input gates hold at ss: settling 0.014 LSB11
 (0.060 at ff), sampling THD -68.6 dB and DAC settling 0.076 LSB11.
 
