@@ -87,9 +87,9 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - Not met: the clean-clone CI run of commit ee67d2f took 47 min on 8 cores and
-       259 CPU-minutes, with cal, ripple and convert runs over 15 min (row D4 below;
-       pending row ripple-run-time)
+     - Partly met: the clean-clone CI run of commit 9b6ff2e took 137 CPU-minutes and
+       28 min on 8 cores, with ripple runs of up to 17.3 min (row D4 below; pending row
+       ripple-run-time)
 
 Later cases
 -----------
@@ -200,14 +200,15 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        of 25 min, and a busier run timed out on cal, ripple and convert.
      - blocker
      - ``rusage`` put the time in device evaluation at the clock edges (note "Whole-
-       converter benches ran into their time-outs"). The ripple and convert decks set
-       xtrtol=7 and chgtol=1e-13, the cal deck keeps trtol 1 with chgtol=1e-13, and
-       the dac and pump decks set chgtol=1e-13; none of the checked figures moved by a
-       tenth of its margin. The budget is still not met.
-     - Not met. The clean-clone CI run of commit ee67d2f took 259 CPU-minutes and
-       47 min on 8 cores; the longest runs were cal at ss (32 min), ripple (21 min)
-       and convert (10 min). Pending row ripple-run-time; per-bench times in the
-       README
+       converter benches ran into their time-outs"). The dac, pump and pumpconv decks
+       set chgtol=1e-13, the idle pump for the leakage figure left the 30 pump runs for
+       a deck of its own, and the whole-converter decks run Gear steps with trtol 10,
+       which their comparator decisions need (row S6); none of the checked figures
+       moved by a tenth of its margin. The ripple runs still exceed 15 min.
+     - Partly met. The clean-clone CI run of commit 9b6ff2e took 137 CPU-minutes of
+       user time (inside 150) but 28 min on 8 cores (over 25), with ripple runs of 16.0
+       to 17.3 min (over 15) and cal at ss 11.5 min. Pending row ripple-run-time;
+       per-bench times in the README
    * - D5
      - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
        before the second and third decisions of a -905 LSB11 conversion.

@@ -60,3 +60,20 @@ Measured on a quiet machine
   at tt, ss and ff, ripple 11.1 at ss, convert 3.8 at tt, and settle, track,
   dacsettle and noise together 1.3 at ss. With the locked sample counts that adds up
   to about 110 CPU-minutes for the whole sign-off.
+
+Clean-clone CI run of commit 9b6ff2e
+  The whole ``.ci/run`` took 28 min on the 8-core machine and 137 CPU-minutes of user
+  time, with nothing else running. From each run folder's logs (scripts/run_times.py),
+  the runs added up to 143 minutes: ripple 50.3 (three runs of 16.0 to 17.3), cal 31.3
+  (longest 11.5 at ss), pump 30.5 (30 runs of 1.0), dac 15.2, convert 7.3, pumpconv
+  5.1 and the short benches 3.2. With eight runs at once a pump or dac run takes about
+  a third longer than alone. So the CPU budget holds, but the ripple runs exceed 15 min
+  and, because they start after the DAC and pump runs, the run exceeds 25 min.
+
+Next
+  - Order or split the work so that the ripple runs start first (signoff starts runs in
+    the order of the locked rows).
+  - Cut the ripple run by a fifth without touching its step control. Two candidates
+    not yet tried: the sampling drivers as hand-drawn inverters with m= in place of
+    the kit's inv_8 and inv_16 (44 of about 430 devices, the same widths), and two
+    clean conversions before the rippled ones in place of four.
