@@ -7,10 +7,15 @@
 * SMPB switches on VDDA. While converting, the 16 Cu pair's low-Vt PMOS leaks about
 * 5 uA at ff and 85 C from a plate held at VDDA, because its gate sits at the plate's
 * own level. On VDDD the driver ripple modulated that leak and moved the plate by 5 mV.
+* The two output stages have the fingers of the kit's inv_8 and inv_16 (1 um high-Vt
+* PMOS and 0.65 um NMOS each), drawn as one device a side with m: 44 fewer devices in
+* every whole-converter run, and each finger now has its drain and source junctions.
 XSA SMP VSSD VSSD VDDD VDDD SMPA sky130_fd_sc_hd__inv_2
-XSD SMPA VSSD VSSD VDDD VDDD SMPD sky130_fd_sc_hd__inv_8
+XSDP SMPD SMPA VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XSDN SMPD SMPA VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 m=8
 XSC SMPA VSSA VSSA VDDA VDDA SMPC sky130_fd_sc_hd__inv_2
-XSB SMPC VSSA VSSA VDDA VDDA SMPB sky130_fd_sc_hd__inv_16
+XSBP SMPB SMPC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XSBN SMPB SMPC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 m=16
 XRB RST_TOP VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
 XRD RSTB VSSD VSSD VDDD VDDD RSTD sky130_fd_sc_hd__inv_1
 

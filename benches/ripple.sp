@@ -1,9 +1,10 @@
 Crucal ripple bench: mid-scale code with 100 mV of 4 MHz ripple on VDDD
 * Input one LSB11 above mid-scale (half a 10-bit code), NMC_SUM preloaded.
-* Four clean conversions, then 32 with a 4 MHz, 100 mV square wave with 1 ns edges in
+* Two clean conversions, then 32 with a 4 MHz, 100 mV square wave with 1 ns edges in
 * series with VDDD. Its phase moves by 7.8125 ns (a quarter cycle) at each conversion,
 * so over the 32 both edges land 1 ns before the RST_TOP edge and before every CMP_CLK
-* edge. The code is compared with that of the last clean conversion.
+* edge. The code is compared with that of the last clean conversion. NMC_SUM is loaded
+* during conversion 0, so conversion 1 is the first that is wholly clean.
 
 .include $ROOT/benches/converter.sp
 .include $ROOT/benches/preload.sp
@@ -26,11 +27,13 @@ option klu
 * Trtol 14 still missed decisions of 1 mV at ff.
 option method=gear
 set xtrtol=10
+* Every clock and bridge edge sets its own steps; the 5 ns step limit only bounds the
+* quiet ends of the half cycles, where a 1 ns limit spent a twentieth of the run.
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 18.2u
+tran 5n 17.2u
 
 * REFERENCE
-let t_read = 593.75e-9 + 500e-9*3 + 15e-9
+let t_read = 593.75e-9 + 500e-9*1 + 15e-9
 let draw = 0
 let dout = 0
 let b = 0
@@ -48,8 +51,8 @@ echo "code_clean = $&dout"
 
 * RIPPLED CONVERSIONS
 let worst = 0
-let m = 4
-while m < 36
+let m = 2
+while m < 34
   let t_read = 593.75e-9 + 500e-9*m + 15e-9
   let draw = 0
   let dout = 0

@@ -203,8 +203,10 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        converter benches ran into their time-outs"). The dac, pump and pumpconv decks
        set chgtol=1e-13, the idle pump for the leakage figure left the 30 pump runs for
        a deck of its own, and the whole-converter decks run Gear steps with trtol 10,
-       which their comparator decisions need (row S6); none of the checked figures
-       moved by a tenth of its margin. The ripple runs still exceed 15 min.
+       which their comparator decisions need (row S6). The sampling drivers' output
+       stages are drawn as one device a side with m (44 devices fewer), and the ripple
+       deck runs two clean conversions instead of four with a 5 ns step limit. None of
+       the checked figures moved by a tenth of its margin.
      - Partly met. The clean-clone CI run of commit 9b6ff2e took 137 CPU-minutes of
        user time (inside 150) but 28 min on 8 cores (over 25), with ripple runs of 16.0
        to 17.3 min (over 15) and cal at ss 11.5 min. Pending row ripple-run-time;
@@ -223,8 +225,9 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
      - At ss the 16 Cu input gate reached 2.78 kohm at mid-rail, and a tracked 1 MHz
        sine at 98 % of full scale had a THD of -54.5 dB.
      - blocker
-     - Input gates of 3 um NMOS and 2 um PMOS a unit behind an inv_8 and an inv_16,
-       and an 8 um top-plate reset NMOS; still a transmission gate.
+     - Input gates of 3 um NMOS and 2 um PMOS a unit behind drivers with the fingers of
+       an inv_8 and an inv_16, and an 8 um top-plate reset NMOS; still a transmission
+       gate.
      - track bench, row sampling_thd (at most -66 dB, tt, ss, ff); the first cut read
        -54.7 dB at ss on it
    * - D7

@@ -25,7 +25,7 @@ def test_wave_is_4mhz_100mv_with_1ns_edges():
         if v1 != v0:
             assert t1 - t0 == pytest.approx(1.0)
     # inside the first rippled conversion the edges come every half period
-    first = [t for t, _ in edges(points) if 2093.75 <= t < 2593.75]
+    first = [t for t, _ in edges(points) if 1093.75 <= t < 1593.75]
     assert [b - a for a, b in zip(first, first[1:])] == pytest.approx([125.0] * (len(first) - 1))
 
 

@@ -49,7 +49,9 @@ Fix
     default charge tolerance, since trtol 14 still missed decisions of 1 mV at ff. With trtol 14 a cal
     run at ss took 8.1 CPU-minutes against 10.6 before, with the same count, and a
     convert run at tt 5.3 against 3.8; trtol 10 costs somewhat more.
-  - The long benches are listed first in signoff/crucal.toml, so they start first.
+  - The long benches are listed first in signoff/crucal.toml. signoff starts runs in
+    the order of the locked rows all the same, so the ripple runs start after the DAC
+    and pump runs.
 
 Measured on a quiet machine
   The CI run that found these times shared the machine with a ``make mismatch`` run,
@@ -70,10 +72,29 @@ Clean-clone CI run of commit 9b6ff2e
   a third longer than alone. So the CPU budget holds, but the ripple runs exceed 15 min
   and, because they start after the DAC and pump runs, the run exceeds 25 min.
 
-Next
-  - Order or split the work so that the ripple runs start first (signoff starts runs in
-    the order of the locked rows).
-  - Cut the ripple run by a fifth without touching its step control. Two candidates
-    not yet tried: the sampling drivers as hand-drawn inverters with m= in place of
-    the kit's inv_8 and inv_16 (44 of about 430 devices, the same widths), and two
-    clean conversions before the rippled ones in place of four.
+Second round: the ripple runs
+  The ripple runs were the last over 15 min, and since signoff starts them after the
+  DAC and pump runs, they also set the CI time. Measured on a 3.1 us cut of the ripple
+  deck at tt (five conversions, ``rusage all``, ``perf record``): about half the time
+  sits in the MOSFET model code, a fifth in the sparse solver, and the circuit has 2532
+  equations, five for each MOSFET. A 5 ns step limit in place of 1 ns took 4 % of the
+  time points away; Gear of order 3 changed nothing; reading only the 21 observation
+  bits that the deck uses took 56 equations away and was not kept, since the three
+  whole-converter decks share one logic harness.
+
+Fix, second round
+  - The two sampling drivers' output stages (SMPD and SMPB) are drawn as one device a
+    side with m, with the fingers of the kit's inv_8 and inv_16 they replace: 44
+    devices and 220 equations fewer in every whole-converter run. Each finger now has
+    its junction areas, which the kit's cell netlist leaves out.
+  - The ripple deck runs two clean conversions before the rippled ones instead of
+    four, and takes its 5 ns step limit; NMC_SUM is loaded during conversion 0, so the
+    reference is conversion 1.
+  - With ``signoff sim`` at one corner, three corners at once on the otherwise quiet
+    8-core machine, the ripple runs took 8.2, 9.2 and 8.9 CPU-minutes at tt, ss and ff
+    (``/usr/bin/time``), against 12.9 for the previous deck at tt with four other runs
+    beside it. The clean code read 460 and the ripple figure 0 LSB at all three corners,
+    as before. After the driver change, ``signoff sim`` of track, settle and dacsettle
+    at tt, ss and ff read THD -68.588 dB at ss (-68.59 in the clean-clone CI run of
+    9b6ff2e), settling 0.0625 LSB11 at ff (0.060) and DAC settling 0.0915 LSB11 at tt
+    (0.091): no figure moved by a tenth of its margin.
