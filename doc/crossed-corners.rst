@@ -85,12 +85,15 @@ status column reads "on the schematic" for all of them.
 Results
 -------
 
-The figures below come from one ``signoff run signoff/crossed.toml -j 2 --out
-build/signoff/crossed``, made on commit 3b7a078 with this configuration added (then at signoff/crossed.toml,
-and with the pump deck that still held the idle pump for the leakage figure). It
-ended in SIGNOFF PASS, and no row was missed at any corner. For comparison, the last
-three lines come from a scratch configuration (not committed) that ran the same benches
-and rows, nominal, at the locked corners.
+The figures below come from one ``make crossed`` (``signoff run sweeps/crossed.toml``,
+eight runs at once on the otherwise quiet 8-core machine) on the tree of commit 0610907
+with the pumpleak bench and its row added to the sweep, which the commit that records
+this table carries. It ended in SIGNOFF PASS, and no row was missed at any corner. The
+first such run, on commit 3b7a078 before the sampling drivers were drawn with m and
+before the pump deck lost its idle pump, read the same figures within 0.01 LSB11 for
+the pump steps and within 0.1 dB for THD. For comparison, the last three lines come
+from a scratch configuration (not committed) that ran the same benches and rows,
+nominal, at the locked corners on commit 3b7a078, without the leakage bench.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +103,7 @@ and rows, nominal, at the locked corners.
      - Missing codes, least
      - Pump step, least (LSB11)
      - Pump step, greatest (LSB11)
+     - Pump leakage (nA)
      - Settling (LSB11)
      - THD (dB)
      - DAC settling (LSB11)
@@ -109,6 +113,7 @@ and rows, nominal, at the locked corners.
      - at least 1
      - at least 0.2
      - at most 0.6
+     - at most 0.05
      - at most 0.5
      - at most -66
      - at most 0.25
@@ -116,72 +121,80 @@ and rows, nominal, at the locked corners.
    * - ss_cold_high
      - 3.00
      - 3
-     - 0.327
-     - 0.343
-     - 0.0016
+     - 0.326
+     - 0.344
+     - 9.9e-08
+     - 0.00084
      - -81.7
-     - 0.058
+     - 0.059
      - 237
    * - ff_hot_low
      - 3.13
      - 3
-     - 0.406
-     - 0.447
+     - 0.402
+     - 0.442
+     - 0.0003
      - 0.043
      - -77.8
-     - 0.059
+     - 0.058
      - 433
    * - ss_passives_low
      - 3.00
      - 3
-     - 0.427
-     - 0.432
+     - 0.420
+     - 0.435
+     - 4.4e-08
      - 0.012
      - -70.1
-     - 0.108
+     - 0.11
      - 311
    * - ff_passives_high
      - 3.00
      - 3
-     - 0.253
-     - 0.283
-     - 0.062
+     - 0.254
+     - 0.278
+     - 0.0003
+     - 0.061
      - -80.4
-     - 0.0022
+     - 0.0017
      - 351
    * - sf
      - 3.00
      - 3
-     - 0.294
-     - 0.302
-     - 0.0019
+     - 0.293
+     - 0.306
+     - 4.4e-08
+     - 0.0014
      - -74.9
      - 0.073
      - 268
    * - fs
      - 3.00
      - 3
-     - 0.306
-     - 0.316
+     - 0.305
+     - 0.318
+     - 3e-07
      - 0.011
      - -70.0
-     - 0.069
+     - 0.07
      - 308
    * - ss_hot
      - 3.00
      - 3
      - 0.307
-     - 0.326
-     - 0.0022
+     - 0.327
+     - 0.00029
+     - 0.0029
      - -73.9
-     - 0.105
+     - 0.11
      - 508
    * - ff_cold
      - 3.00
      - 3
      - 0.417
-     - 0.450
-     - 0.0030
+     - 0.448
+     - 2.2e-07
+     - 0.00069
      - -79.3
      - 0.077
      - 210
@@ -190,6 +203,7 @@ and rows, nominal, at the locked corners.
      - 3
      - 0.359
      - 0.385
+     - not run
      - 0.0021
      - -78.4
      - 0.091
@@ -199,6 +213,7 @@ and rows, nominal, at the locked corners.
      - 3
      - 0.303
      - 0.340
+     - not run
      - 0.012
      - -68.6
      - 0.077
@@ -208,48 +223,55 @@ and rows, nominal, at the locked corners.
      - 3
      - 0.351
      - 0.393
+     - not run
      - 0.063
      - -80.3
      - 0.056
      - 351
 
-Nmc from the dac bench's bit weights (32 - 31 w5 over the sum of the LSB weights) lies
-between 3.38 and 3.45 at the crossed corners, inside the planned 3.05 to 3.65.
+In the first run (commit 3b7a078), Nmc from the dac bench's bit weights (32 - 31 w5
+over the sum of the LSB weights) lay between 3.38 and 3.45 at the crossed corners,
+inside the planned 3.05 to 3.65. It was not worked out again for this run.
 
-The run took 1325 CPU-seconds (11 min on two cores). The times a run are the wall
-times from each run folder, with two runs at once on a shared 8-core machine.
+This run took 10.6 CPU-minutes of user time and 1.4 min on 8 cores (``time``). The run
+minutes of each bench come from each run folder's logs (scripts/run_times.py), with
+eight runs at once.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Seconds a run
-     - Seconds, all runs
+     - Minutes, all runs
+     - Longest run, min
    * - pump
      - 8
-     - 62 to 91
-     - 618
+     - 4.4
+     - 0.6
    * - settle
      - 8
-     - 29 to 44
-     - 305
+     - 2.6
+     - 0.4
    * - dac
      - 8
-     - 18 to 28
-     - 183
-   * - track
-     - 8
-     - 13 to 18
-     - 119
+     - 1.8
+     - 0.3
    * - dacsettle
      - 8
-     - 12 to 19
-     - 110
+     - 1.1
+     - 0.1
+   * - track
+     - 8
+     - 0.9
+     - 0.1
+   * - pumpleak
+     - 8
+     - 0.1
+     - 0.0
    * - noise
      - 8
-     - under 1
-     - 4
+     - 0.0
+     - 0.0
 
 Margins and their causes
 ------------------------
@@ -258,8 +280,8 @@ No block stopped working and no row was missed, so nothing needs a mend. The sma
 margins are these.
 
 Pump step
-  The least step is 0.253 LSB11 at ff_passives_high and the greatest 0.450 at
-  ff_cold, against 0.303 to 0.393 over the locked corners. The packet is junction and
+  The least step is 0.254 LSB11 at ff_passives_high and the greatest 0.448 at
+  ff_cold (0.253 and 0.450 in the first run), against 0.303 to 0.393 over the locked corners. The packet is junction and
   overlap charge, but LSB11 at the top plate is set by the MIM units, so the step in
   LSB11 goes as one over the MIM capacitance. The kit's cap corners put a 3 um unit at
   16.6 fF (low) and 23.5 fF (high), 41 % apart, and ff_passives_high reads 0.72 times
@@ -297,9 +319,15 @@ DAC settling
   overstates this term.
 
 Settling
-  ff_passives_high (0.062 LSB11) reads as the locked ff (0.063). Both come from the
+  ff_passives_high (0.061 LSB11) reads as the locked ff (0.063). Both come from the
   leakage left at 1.98 V and 85 C (note "Sampled charge 0.9 LSB11 off at ss and
   0.66 LSB11 off at ff"), which the passives do not change.
+
+Pump leakage
+  The idle pump leaks 0.0003 nA into a plate at the three hot corners (ff_hot_low,
+  ff_passives_high, ss_hot), as at the locked ff, and under 0.000001 nA cold: more
+  than a hundred times inside 0.05 nA. Temperature sets it; the process and the
+  passives barely move it.
 
 Comparator noise
   The noise deck holds its integration time (1.45 ns) and trigger level from

@@ -87,9 +87,9 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - Partly met: the clean-clone CI run of commit 9b6ff2e took 137 CPU-minutes and
-       28 min on 8 cores, with ripple runs of up to 17.3 min (row D4 below; pending row
-       ripple-run-time)
+     - Met: the clean-clone CI run of commit 0610907 took 80 CPU-minutes and 14 min on
+       8 cores, with no run over 7.7 min (row D4 below). Not run on a 2-core machine;
+       by its CPU time it would need about 40 of CI's 120 minutes there.
 
 Later cases
 -----------
@@ -143,8 +143,9 @@ Later cases
      - major
      - No change was needed. The shortest bench of each block ran at eight crossings
        (ss at 1.98 V, ff at 1.62 V and 85 C, each with the other passives, sf, fs, ss
-       hot, ff cold) and met every row; the least pump step was 0.253 LSB11 at ff with
-       high res/cap (note "Crossed corners").
+       hot, ff cold) and met every row; the least pump step was 0.254 LSB11 at ff with
+       high res/cap and the idle pump leaked at most 0.0003 nA, in the run on commit
+       0610907 (doc/crossed-corners.rst, "Crossed corners").
      - ``make crossed`` (sweeps/crossed.toml), outside CI
    * - S6
      - The ripple bench read 2 LSB at ss and 1 at ff after the wider input gates
@@ -207,10 +208,11 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        stages are drawn as one device a side with m (44 devices fewer), and the ripple
        deck runs two clean conversions instead of four with a 5 ns step limit. None of
        the checked figures moved by a tenth of its margin.
-     - Partly met. The clean-clone CI run of commit 9b6ff2e took 137 CPU-minutes of
-       user time (inside 150) but 28 min on 8 cores (over 25), with ripple runs of 16.0
-       to 17.3 min (over 15) and cal at ss 11.5 min. Pending row ripple-run-time;
-       per-bench times in the README
+     - Met. The clean-clone CI run of commit 0610907 took 80 CPU-minutes of user time
+       and 14 min on 8 cores, with ripple runs of 7.4 to 7.7 min and cal at ss 7.1 min.
+       Part of the gain against the run of commit 9b6ff2e (137 CPU-minutes, 28 min,
+       ripple 17.3 min) is the machine: its cal runs took 11.5 min with only the drivers
+       changed since. Per-bench times in the README
    * - D5
      - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
        before the second and third decisions of a -905 LSB11 conversion.

@@ -98,3 +98,13 @@ Fix, second round
     at tt, ss and ff read THD -68.588 dB at ss (-68.59 in the clean-clone CI run of
     9b6ff2e), settling 0.0625 LSB11 at ff (0.060) and DAC settling 0.0915 LSB11 at tt
     (0.091): no figure moved by a tenth of its margin.
+
+Clean-clone CI run of commit 0610907
+  The whole ``.ci/run`` took 14 min on the 8-core machine and 80 CPU-minutes of user
+  time, with nothing else running. By scripts/run_times.py: ripple 22.7 (three runs of
+  7.4 to 7.7), cal 20.5 (longest 7.1 at ss), pump 19.0 (30 runs of at most 0.8), dac
+  8.4, convert 3.9, pumpconv 3.4 and the short benches 1.8; 79.6 run-minutes in all.
+  The ripple runs started at 5.6 min. The machine ran faster than in the run of
+  9b6ff2e: the cal runs, changed only by the drivers, took 7.1 min at ss against 11.5.
+  The budget holds: 80 of 150 CPU-minutes, 14 of 25 min, no run over 15 min. The
+  ``minutes`` of each long bench stay at twice the slower run's times or more.
