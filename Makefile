@@ -48,7 +48,7 @@ clean:
 	rm -rf $(BUILD)
 
 # The DAC and pump rows with 30 mismatch samples at ss and ff; the table goes to
-# doc/mismatch.rst, failures too. About three hours of CPU, so not part of CI.
+# doc/mismatch.rst, failures too. About 80 CPU-minutes, so not part of CI.
 mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py
 

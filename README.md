@@ -164,7 +164,7 @@ signed off. Rows that are not met yet, and parts not built yet, stand in
 | `make layout` | draws build/layout/crucal_carray.gds (never committed) |
 | `make layout-png` | redraws doc/carray_layout.png with KLayout's Python module |
 | `make test` | what CI runs: the measurement scripts' tests, then `signoff run` on signoff/carray.toml and signoff/crucal.toml |
-| `make mismatch` | the DAC and pump rows with thirty samples at ss and ff, into doc/mismatch.rst (about three CPU-hours) |
+| `make mismatch` | the DAC and pump rows with thirty samples at ss and ff, into doc/mismatch.rst (82 CPU-minutes in its last run) |
 | `bash .ci/run` | CI: checks the tools, installs pytest and gdstk, builds from source and runs `make test` |
 
 The tools come with the design machine image: ngspice 45 with XSPICE d_cosim, Verilator,
