@@ -87,9 +87,9 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - Met: the clean-clone CI run of commit 0610907 took 80 CPU-minutes and 14 min on
-       8 cores, with no run over 7.7 min (row D4 below). Not run on a 2-core machine;
-       by its CPU time it would need about 40 of CI's 120 minutes there.
+     - Met: the clean-clone CI run of commit 721623f took 94 CPU-minutes and 19 min on
+       8 cores, with no run over 12.2 min (row D4 below). Not run on a 2-core machine;
+       by its CPU time it would need about 50 of CI's 120 minutes there.
 
 Later cases
 -----------
@@ -208,11 +208,13 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        stages are drawn as one device a side with m (44 devices fewer), and the ripple
        deck runs two clean conversions instead of four with a 5 ns step limit. None of
        the checked figures moved by a tenth of its margin.
-     - Met. The clean-clone CI run of commit 0610907 took 80 CPU-minutes of user time
-       and 14 min on 8 cores, with ripple runs of 7.4 to 7.7 min and cal at ss 7.1 min.
-       Part of the gain against the run of commit 9b6ff2e (137 CPU-minutes, 28 min,
-       ripple 17.3 min) is the machine: its cal runs took 11.5 min with only the drivers
-       changed since. Per-bench times in the README
+     - Met. The clean-clone CI run of commit 721623f took 94 CPU-minutes of user time
+       and 19 min on 8 cores, with ripple runs of up to 12.2 min and cal at ss 7.2 min;
+       the run of 0610907 just before, with the same decks, took 80 CPU-minutes and 14
+       min, ripple 7.7 min, so the machine's speed moves these times by about 1.5. Part
+       of the gain against the run of commit 9b6ff2e (137 CPU-minutes, 28 min, ripple
+       17.3 min) is the machine as well: its cal runs took 11.5 min with only the
+       drivers changed since. Per-bench times in the README
    * - D5
      - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
        before the second and third decisions of a -905 LSB11 conversion.

@@ -108,3 +108,11 @@ Clean-clone CI run of commit 0610907
   9b6ff2e: the cal runs, changed only by the drivers, took 7.1 min at ss against 11.5.
   The budget holds: 80 of 150 CPU-minutes, 14 of 25 min, no run over 15 min. The
   ``minutes`` of each long bench stay at twice the slower run's times or more.
+
+Clean-clone CI run of commit 721623f
+  The same decks and netlists once more, after the mismatch table and the docs: 19 min
+  and 94 CPU-minutes of user time, ripple 35.5 run-minutes (longest 12.2), pump 18.9,
+  cal 18.7 (7.2 at ss), dac 7.5, convert 5.4, pumpconv 4.4, the short benches 2.4;
+  92.8 in all, every figure as in the run of 0610907. Nothing else ran on the machine
+  in either run, so the 1.6 times longer ripple runs are the machine's own speed. At
+  the slower speed the budget still holds, with 2.8 min to spare on the longest run.
