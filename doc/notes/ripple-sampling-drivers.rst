@@ -3,7 +3,7 @@ Driver ripple moved the mid-scale code at ss
 
 The clean-clone CI run of this landing read a ripple_code of 2 LSB at ss and 1 LSB at
 ff (0 at tt): with 100 mV of 4 MHz ripple on VDDD, the mid-scale code left its clean
-value of 460. The first cut had held it at every corner. The row stands in
+value of 460. The first cut had held it at every corner. The row stood in
 signoff/pending until it was fixed.
 
 Cause
@@ -21,3 +21,9 @@ Tried
     drivers. SMPB's two inverters later moved to VDDA for another reason, the PMOS
     leak at ff (note "Ripple code moved with the step control and with an input-gate
     leak at ff"). SMPD stays on VDDD.
+
+Fix
+  The ripple, cal and convert decks run Gear steps with trtol 10 and SMPB's two
+  inverters run on VDDA (note "Ripple code moved with the step control and with an
+  input-gate leak at ff"). The ripple row read 0 LSB at tt, ss and ff in the
+  clean-clone CI runs of commits 9b6ff2e, 0610907 and 721623f.
