@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch crossed clean
+.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch cal-mismatch crossed clean
 
 all: sim-cal sim-convert
 
@@ -51,6 +51,11 @@ clean:
 # doc/mismatch.rst, failures too. About 80 CPU-minutes, so not part of CI.
 mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py
+
+# The calibrating converter with 5 mismatch samples at tt, each with its own comparator
+# offset; the table goes to doc/cal-mismatch.rst, failures too. About 35 CPU-minutes.
+cal-mismatch: cosim analog/crucal_carray.spice layout
+	python3 scripts/mismatch.py cal
 
 # The shortest bench of each block at eight crossed corners of process, supply,
 # temperature and passives, without mismatch (note "Crossed corners"). About 25

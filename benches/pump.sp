@@ -79,6 +79,8 @@ while k <= 64
   let t_after = 399e-9 + 62.5e-9 * k
   meas tran v_after find vd at=$&t_after
   let step = (v_after - v_before) / lsb
+  let step_volts = v_after - v_before
+  echo "staircase $&k $&step_volts"
   if step < step_min
     let step_min = step
   end

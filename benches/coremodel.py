@@ -1,0 +1,175 @@
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import calrun  # noqa: E402
+import daccodes  # noqa: E402
+import thd  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 2e6
+TOP_PLATE_FARAD = 0.6e-12     # one side's top-plate capacitance, for kT/C
+MODEL_SOURCES = ["model/crucal_model.sv", "model/crucal_tb.sv", "rtl/crucal_sar.sv"]
+
+
+# BLOCK FIGURES
+
+def staircase(text):
+    """Pump steps in volts from the pump deck's 'staircase K V' lines, in pulse order."""
+    steps = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*staircase\s+(\d+)\s+(\S+)\s*$", line)
+        if match:
+            index = int(match.group(1))
+            if index in steps:
+                raise ValueError(f"staircase step {index} printed twice")
+            steps[index] = float(match.group(2))
+    if not steps:
+        raise ValueError("no staircase lines")
+    if sorted(steps) != list(range(1, len(steps) + 1)):
+        raise ValueError("staircase steps are not numbered 1 to N")
+    values = [steps[k] for k in range(1, len(steps) + 1)]
+    if min(values) <= 0:
+        raise ValueError("a pump step is not positive")
+    return values
+
+
+def lag_curve(thd_db, frequency, amplitude, vdda):
+    """Lag coefficient that puts the track bench's whole THD into the third harmonic.
+
+    A lag tau(v) = tau0 + tau2 (v / vdda)^2 on a sine of amplitude A gives a third
+    harmonic of tau2 (A / vdda)^2 omega / 4 against the fundamental.
+    """
+    if amplitude <= 0 or frequency <= 0 or vdda <= 0:
+        raise ValueError("amplitude, frequency and supply must be positive")
+    relative = 10 ** (thd_db / 20)
+    return 4 * relative / (2 * math.pi * frequency * (amplitude / vdda) ** 2)
+
+
+def sample_noise(temperature_c):
+    """Differential kT/C noise of the two top plates, volts rms."""
+    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / TOP_PLATE_FARAD)
+
+
+# PARAMETERS
+
+def parameters(vdda, weights, steps, noise_rms, offset, sample_noise_rms, lag_s, lag_curve_s,
+               seed):
+    lines = [f"vdda {vdda:.9g}"]
+    lines += [f"w{k} {w:.9g}" for k, w in enumerate(weights)]
+    lines.append(f"pump_steps {len(steps)}")
+    lines += [f"pump_step{k} {s:.9g}" for k, s in enumerate(steps)]
+    lines += [f"noise_rms {noise_rms:.9g}", f"offset {offset:.9g}",
+              f"sample_noise_rms {sample_noise_rms:.9g}", f"lag_s {lag_s:.9g}",
+              f"lag_curve_s {lag_curve_s:.9g}", f"seed {int(seed)}"]
+    return "\n".join(lines) + "\n"
+
+
+# MODEL RUNS
+
+def build(folder):
+    binary = Path(folder) / "crucal_tb.vvp"
+    sources = [str(ROOT / s) for s in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not binary.exists():
+        raise RuntimeError("model build failed:\n" + result.stdout + result.stderr)
+    return binary
+
+
+def run(binary, folder, name, plusargs):
+    """One model run; returns its printout and the (draw, dout) pairs it wrote."""
+    out = Path(folder) / f"{name}.codes"
+    if out.exists():
+        out.unlink()
+    args = ["vvp", "-n", str(binary)] + [f"+{k}={v}" for k, v in plusargs.items()]
+    args.append(f"+out={out}")
+    result = subprocess.run(args, capture_output=True, text=True, cwd=folder)
+    text = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR|\$fatal", text):
+        raise RuntimeError(f"model run {name} failed:\n{text[-2000:]}")
+    return text, read_codes(out.read_text())
+
+
+def read_codes(text):
+    codes = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not all(f.isdigit() for f in fields):
+            raise ValueError(f"codes line {number}: {line!r}")
+        draw, dout = int(fields[0]), int(fields[1])
+        if draw > 2047 or dout > 1023:
+            raise ValueError(f"codes line {number}: out of range")
+        codes.append((draw, dout))
+    if not codes:
+        raise ValueError("the model wrote no codes")
+    return codes
+
+
+def printed(text, name):
+    return calrun.figure(text, name)
+
+
+# MEASURES
+
+def coherent_bin(points, frequency, rate=SAMPLE_RATE):
+    cycles = frequency * points / rate
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise ValueError("the sine is not coherent with the record")
+    return int(round(cycles))
+
+
+def sndr(samples, signal_bin):
+    """SNDR in dB of a coherent record: the signal bin against every other bin but DC."""
+    size = len(samples)
+    if size < 16 or not 0 < signal_bin < size // 2:
+        raise ValueError("record too short or signal bin outside the first Nyquist zone")
+    mean = sum(samples) / size
+    centred = [s - mean for s in samples]
+    total = sum(x * x for x in centred) * size
+    tone = sum(x * cmath.exp(-2j * math.pi * signal_bin * n / size) for n, x in enumerate(centred))
+    signal = 2 * abs(tone) ** 2
+    rest = total - signal
+    if signal <= 0 or rest <= 0:
+        raise ValueError("no signal, or no noise to compare it with")
+    return 10 * math.log10(signal / rest)
+
+
+def missing_codes(codes, first, last):
+    """Codes from first to last that never occur."""
+    if first > last:
+        raise ValueError("the end codes are reversed")
+    seen = set(codes)
+    return sum(1 for code in range(first, last + 1) if code not in seen)
+
+
+def weights_of(text):
+    return daccodes.read_weights(text)
+
+
+def figure(text, name):
+    return calrun.figure(text, name)
+
+
+def corner():
+    return {
+        "vdda": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1),
+    }
+
+
+def track_distortion(folder, text):
+    """THD of the track deck's record, in dB, with its frequency and amplitude."""
+    frequency = thd.read_setting(text, "fin_hz")
+    periods = thd.read_setting(text, "periods")
+    times, values = thd.read_record((Path(folder) / "held.txt").read_text())
+    result = thd.distortion(times, values, frequency, periods)
+    return result["thd_db"], frequency, result["fund_v"]
