@@ -1,0 +1,109 @@
+Real-number model
+=================
+
+model/crucal_model.sv stands in for the analog core around crucal_sar, which it drives
+unchanged. It tracks one variable, the top-plate differential residue r, in volts, which
+is positive when the input lies above the level that the DAC has switched in.
+
+Equations
+---------
+
+The top plates are released when RST_TOP falls, which is the sampling instant. In normal
+mode the input reaches them through the 31 Cu of MSB plates:
+
+- v_held = vin - (lag_s + lag_curve_s (vin/vdda)^2) vin_slope
+- r_stored = 31 w5 / vdda x v_held + sample_noise_rms x N(0, 1)
+
+In calibration the input gates stay off, so v_held is 0, and every pair k that UP or DN
+holds at the release adds s_k w_k to r_stored (s_k = +1 for UP, -1 for DN). Each rising
+edge of PUMP while CAL_EN is high adds the next pump step, counted from the last release.
+
+At a bit trial the comparator sees r = r_stored - sum s_k w_k over the pairs that are
+off VCM at that moment. On each rising edge of CMP_CLK it decides
+d = (r + offset + noise_rms x N(0, 1)) > 0, and 3 ns later drives CMP_N = d and
+CMP_P = !d. With these signs DRAW rises with the input, and the model's codes equal
+those of benches/daccodes.py for the same weights.
+
+Parameter file
+--------------
+
+The model reads the file given by ``+params=FILE`` at time 0. Each line holds one
+``name value`` pair in SI units, and ``#`` starts a comment. A missing, unknown or
+repeated name or an unparsed line stops the run with $fatal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - vdda
+     - analog supply, V
+   * - w0 .. w9
+     - top-plate differential step of each pair from VCM to UP, V, as the dac bench prints dac_w0 .. dac_w9
+   * - pump_steps
+     - number N of pump steps given
+   * - pump_step0 .. pump_step{N-1}
+     - residue added by each pulse, V, used in turn; positive moves the code up
+   * - noise_rms, offset
+     - comparator input noise and offset, V
+   * - sample_noise_rms
+     - noise stored at each release, V (kT/C)
+   * - lag_s, lag_curve_s
+     - lag of the input gates at mid-scale and its growth towards full scale, s
+   * - seed
+     - seed of $dist_normal, so a run repeats exactly
+
+model/crucal_tt.params holds the dac bench's tt weights, a pump step of 0.35 LSB11,
+0.33 mV of comparator noise, 0.1 mV of kT/C noise and no lag.
+
+Run bench
+---------
+
+model/crucal_tb.sv runs the model and crucal_sar on a 32 MHz clock. One build serves
+every run:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/logic/crucal_tb.vvp model/crucal_model.sv model/crucal_tb.sv rtl/crucal_sar.sv
+   vvp -n build/logic/crucal_tb.vvp +params=model/crucal_tt.params +mode=sine +amp=1.7 +freq=968750 +points=1024 +out=codes.txt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+   * - +params=FILE
+     - model parameters
+   * - +out=FILE
+     - one line ``draw dout`` for each recorded conversion
+   * - +cal=1
+     - calibrate after reset (at most 40000 conversions), then print nmc_sum, cal_done, cal_fail and cal_conversions
+   * - +cal=0 +nmc=N
+     - preload NMC_SUM through NMC_LOAD instead, as the transistor decks do
+   * - +mode=sine +amp=V +freq=HZ +points=N
+     - differential sine of peak amplitude amp, exact at each sampling instant
+   * - +mode=ramp +from=V +to=V +points=N
+     - linear differential ramp, from at the first recorded conversion and to at the last
+   * - +mode=dc +inputs=FILE
+     - one conversion for each line of FILE (a differential input in volts), each input applied 4.5 cycles before its sampling instant
+
+The bench prints ``conversions = N`` and stops with $fatal if the codes do not arrive
+within 16 conversions of the count asked for.
+
+With the tt parameters the calibration reads NMC_SUM 50 in 166 conversions (counts 7, 6,
+6, 6, 6, 6, 6, 7), and 48 in 168 conversions with both noises off, which is eight times
+the six codes absent at the mid-scale boundary.
+
+Logic bench
+-----------
+
+``sh model/logic.sh`` builds model/logic_tb.sv and model/reset_tb.sv with Icarus and
+runs them. The logic bench prints one line for each case and ``failures = N``, the count
+of failed checks. The staircase deltas, CAL_REQ in each cycle and RST_N in each state
+answer the bit trials from a scripted comparator, so DRAW is the code that the case
+chooses. The calibrations at 0 and +/-10 mV of offset, those that find no gap (pump step
+0 or binary LSB weights) and the conversions beyond full scale use the model. A third
+no-gap case, scripted, fails in the second count after four reset conversions. VALID
+with CAL_BUSY high is counted on every cycle of every case. The reset test drives every
+input of crucal_sar to X and to random values under reset and prints ``reset_x``, the
+output bits still unknown after reset and after the first defined clock.

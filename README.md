@@ -99,13 +99,19 @@ DAC and switches are those of this landing):
 | ss | 3.32 | 3.37 | 3.40 |
 | ff | 3.37 | 3.43 | 3.47 |
 
+The real-number model (model/crucal_model.sv) drives crucal_sar unchanged. The logic
+bench around it (`sh model/logic.sh`, Icarus, under 2 s) passes every case but one:
+beyond full scale DOUT runs on to 931 and 0 instead of holding the full-scale codes
+916 and 15 (doc/notes/dout-beyond-full-scale.rst). The reset test finds no unknown
+output bit. The planted logic fault, a count stored as delta, raises the bench's
+failures from 2 to 27, and the fault check waits on the overrange case.
+
 Not built yet, and listed in `signoff/pending` with the rows that wait on them:
 
-- the real-number SystemVerilog model, its SNDR and 10-bit missing-code rows, and its
-  agreement with the transistors;
-- the self-checking logic bench, the Icarus reset test and the OpenROAD flow of
-  crucal_sar;
-- the planted faults that need them (one moving a model figure, one in the logic);
+- the scripts that run the model from the block benches, its SNDR and 10-bit
+  missing-code rows, and its agreement with the transistors;
+- the OpenROAD flow of crucal_sar;
+- the planted fault that moves a model figure;
 - the datasheet.
 
 Departures from the source design that are already built: cap_mim_m3_1 units of
@@ -179,6 +185,7 @@ Icarus Verilog, Magic, netgen, KLayout, Python 3.11 and the sky130A PDK under
 | `analog/` | one SPICE subcircuit a block; `crucal_adc.spice` wires them, `crucal_wires.spice` holds the estimated wire loads outside the array; `carray.py` writes `crucal_carray.spice` |
 | `layout/` | `carray.py` draws crucal_carray with gdstk, `carray_png.py` draws its picture |
 | `rtl/` | `crucal_sar.sv`, the sequencer and detection engine; `crucal_cosim.sv`, its wrapper for d_cosim |
+| `model/` | `crucal_model.sv`, the real-number analog core; `crucal_tb.sv`, its run bench; `logic_tb.sv` and `reset_tb.sv`, run by `logic.sh`; `crucal_tt.params`, the tt parameters |
 | `benches/` | ngspice decks, `harness.sp` (supplies, bond wires, VCM, input impedance), `sar.sp` (clock and logic), `converter.sp` and `preload.sp` (the whole converter), generators and measurement scripts |
 | `scripts/` | the README results table and the mismatch runs |
 | `tests/` | tests of the measurement scripts and generators; `tests/cases/` holds the convert bench's inputs, `tests/faults/` the planted faults |
