@@ -151,8 +151,10 @@ module logic_tb;
 
   // OUTPUT WORD
   function automatic int expected_dout(input int code, input int nmc);
+    int used;
     int rounded;
-    rounded = (8 * code - nmc * (code >> 6) + 8) >>> 4;
+    used = code < 31 ? 31 : code > 2016 ? 2016 : code;
+    rounded = (8 * used - nmc * (used >> 6) + 8) >>> 4;
     return rounded < 0 ? 0 : rounded > 1023 ? 1023 : rounded;
   endfunction
 

@@ -123,13 +123,20 @@ module crucal_sar #(
 
   // OUTPUT CORRECTION
   // dout = round((8 D - nmc_sum K) / 16), evaluated in 16 bits and clamped.
+  // Past full scale the MSB pairs run out and the LSB array goes on counting to 0 or
+  // 2047, so D is first held to the codes that +/-full scale leave with no residue.
+  localparam logic [10:0] CODE_LOW  = 11'd31;      // every MSB pair DN, LSB array up
+  localparam logic [10:0] CODE_HIGH = 11'd2016;    // every MSB pair UP, LSB array down
+
+  logic [10:0] used_code;
   logic [12:0] correction;
   logic signed [15:0] scaled;
   logic signed [11:0] rounded;
   logic [9:0]  dout_next;
 
-  assign correction = nmc_sum * bits[10:6];
-  assign scaled  = $signed({2'b00, bits, 3'b000}) - $signed({3'b000, correction}) + 16'sd8;
+  assign used_code  = (bits < CODE_LOW) ? CODE_LOW : (bits > CODE_HIGH) ? CODE_HIGH : bits;
+  assign correction = nmc_sum * used_code[10:6];
+  assign scaled  = $signed({2'b00, used_code, 3'b000}) - $signed({3'b000, correction}) + 16'sd8;
   assign rounded = 12'(scaled >>> 4);
   assign dout_next = (rounded < 12'sd0)    ? 10'd0 :
                      (rounded > 12'sd1023) ? 10'd1023 : rounded[9:0];
