@@ -1,16 +1,17 @@
 .subckt crucal_comp INP INN CLK OUTP OUTN VDDA VSSA
 
 * CLOCK BUFFER
-* clkb switches one gate ahead of clk, so the latch tail is open before the preamplifier starts.
+* clkb switches one gate ahead of clkd, so the latch tail is open before the preamplifier starts.
+* ngspice folds case, so the buffered clock must not be called clk: that is the CLK pin.
 xbuf1 CLK VSSA VSSA VDDA VDDA clkb sky130_fd_sc_hd__inv_2   ; drives the latch tail and six resets
-xbuf2 clkb VSSA VSSA VDDA VDDA clk sky130_fd_sc_hd__inv_2   ; drives the preamplifier tail and precharge
+xbuf2 clkb VSSA VSSA VDDA VDDA clkd sky130_fd_sc_hd__inv_2   ; drives the preamplifier tail and precharge
 
 * PREAMPLIFIER
-xmtail tail clk VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; long, so the tail sets about 22 uA and the pair stays near weak inversion
+xmtail tail clkd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; long, so the tail sets about 22 uA and the pair stays near weak inversion
 xm1 pre_p INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; low Vt for 0.81 V common mode at -40 C, area for offset
 xm2 pre_n INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matched to xm1
-xmpre1 pre_p clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge settles within 1 ns
-xmpre2 pre_n clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matched to xmpre1
+xmpre1 pre_p clkd VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge settles within 1 ns
+xmpre2 pre_n clkd VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matched to xmpre1
 xmcap1 VSSA pre_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; about 20 fF, sets integration time and noise
 xmcap2 VSSA pre_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matched to xmcap1
 

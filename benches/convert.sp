@@ -30,7 +30,7 @@ option klu
 * latch's regeneration, where looser control let decisions go against the input.
 option method=gear
 set xtrtol=10
-save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src i(vdda_src) i(vcm_src)
+save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src vddd_src i(vdda_src) i(vcm_src) i(vddd_src)
 tran 1n 8.15u
 
 * CODES
@@ -63,15 +63,22 @@ while m < 16
 end
 
 * POWER
-* VDDA and VCM over fifteen whole conversions
+* VDDA and VCM over fifteen whole conversions, VDDD (drivers and clock buffer) beside them
 meas tran i_vdda avg i(vdda_src) from=593.75n to=8093.75n
 meas tran i_vcm avg i(vcm_src) from=593.75n to=8093.75n
+meas tran i_vddd avg i(vddd_src) from=593.75n to=8093.75n
 let power = -(v(vdda_src)[0]*i_vdda + v(vcm_src)[0]*i_vcm)*1e6
+let analog_power = -v(vdda_src)[0]*i_vdda*1e6
+let vcm_power = -v(vcm_src)[0]*i_vcm*1e6
+let driver_power = -v(vddd_src)[0]*i_vddd*1e6
 * Inputs from -905 to +910 LSB11 must spread the codes; if they do not, the logic did
 * not run and the power means nothing, so no figure is printed.
 let spread = highest - lowest
 if spread > 1000
   echo "power_uw = $&power"
+  echo "vdda_uw = $&analog_power"
+  echo "vcm_uw = $&vcm_power"
+  echo "vddd_uw = $&driver_power"
 end
 .endc
 .end

@@ -59,7 +59,7 @@ def main():
     frequency = SINE_CYCLES / POINTS * cm.SAMPLE_RATE
     text, codes = cm.run(binary, folder, "sine", {
         "params": noisy, "cal": 1, "mode": "sine", "amp": f"{SINE_LEVEL * vdda:.9g}",
-        "freq": f"{frequency:.9g}", "points": POINTS})
+        "freq": f"{frequency:.9g}", "points": POINTS, "trace": Path(folder) / "cal.trace"})
     if cm.figure(text, "cal_done") != 1:
         raise RuntimeError("the calibration before the sine did not finish")
     nmc_sum = cm.figure(text, "nmc_sum")

@@ -183,9 +183,25 @@ module crucal_tb;
     if (rst_n && cal_busy && cycles % CYCLES == 0)
       cal_conversions++;
 
+  // CALIBRATION TRACE
+  // With +trace=FILE, one line a calibration conversion at its detection step:
+  // conversion, mode (1 reset, 2 staircase), raw code, counts stored so far.
+  string trace_file = "";
+  int trace_fd = 0;
+
+  always @(posedge clk)
+    if (trace_fd != 0 && cal_busy && sar.phase == 4'd15)
+      $fdisplay(trace_fd, "%0d %0d %0d %0d", cal_conversions, sar.mode, sar.bits, sar.count_total);
+
   // SEQUENCE
   initial begin
     int start;
+
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0)
+        $fatal(1, "crucal_tb: cannot write '%s'", trace_file);
+    end
 
     #1;
     repeat (3) @(posedge clk);
@@ -200,6 +216,9 @@ module crucal_tb;
           $fatal(1, "crucal_tb: calibration not done after %0d conversions", CAL_LIMIT);
       end
       cal_req = 1'b0;
+      if (trace_fd != 0)
+        $fclose(trace_fd);
+      trace_fd = 0;
       $display("nmc_sum = %0d", nmc_sum);
       $display("cal_done = %0d", cal_done);
       $display("cal_fail = %0d", cal_fail);
