@@ -1,0 +1,25 @@
+export DESIGN_NAME = crucal_sar
+export DESIGN_NICKNAME = crucal_sar
+export PLATFORM = sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/crucal_sar.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS = -noabc
+export ABC_CLOCK_PERIOD_IN_PS = 31250
+
+# CORNERS
+# Repair runs at both corners together. ss is the project's own ss corner (1.62 V, -40 C);
+# for hold the fastest kit view is taken, which is colder than the project's ff (85 C).
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
