@@ -9,10 +9,12 @@ Equations
 ---------
 
 The top plates are released when RST_TOP falls, which is the sampling instant. In normal
-mode the input reaches them through the 31 Cu of MSB plates:
+mode the input reaches them through the 31 Cu of MSB plates, whose weights add up to
+the input's gain. The sum differs from 31 w5 by the array's own ratio errors (0.14 % at tt
+on the extracted array), which is a whole LSB11 at the ends of the range:
 
 - v_held = vin - (lag_s + lag_curve_s (vin/vdda)^2) vin_slope
-- r_stored = 31 w5 / vdda x v_held + sample_noise_rms x N(0, 1)
+- r_stored = (w9 + w8 + w7 + w6 + w5) / vdda x v_held + sample_noise_rms x N(0, 1)
 
 In calibration the input gates stay off, so v_held is 0, and every pair k that UP or DN
 holds at the release adds s_k w_k to r_stored (s_k = +1 for UP, -1 for DN). Each rising

@@ -167,11 +167,11 @@ module crucal_model #(
 
   // TOP-PLATE RELEASE
   // In normal mode the input reaches the top plates through the 31 Cu of MSB
-  // plates. In calibration the input gates stay off, and every pair held off
+  // plates, so its gain is the sum of their weights over the reference span. In calibration the input gates stay off, and every pair held off
   // VCM at the release stores its step, which comes back once it returns.
   always @(negedge rst_top) begin
     v_held = cal_en ? 0.0 : vin - lag(vin) * vin_slope;
-    r_stored = 31.0 * w[5] / vdda * v_held + sample_noise_rms * gaussian();
+    r_stored = (w[9] + w[8] + w[7] + w[6] + w[5]) / vdda * v_held + sample_noise_rms * gaussian();
     if (cal_en)
       r_stored += dac_level(up, dn);
     pulses = 0;
