@@ -2,7 +2,7 @@ Crucal offset bench: comparator offset on the converter's own top plates
 * The top plates are released at 100 ns with every plate on VCM. The 1 Cu LSB pair is
 * stepped UP and DN to find one LSB-array unit, the step of the calibration's start word.
 * From 300 ns the MSB plates track a slow differential input through the 500 ohm sources,
-* so the floating top plates follow it, and CMP_CLK fires 64 times. The input is a cubic
+* so the floating top plates follow it, and CMP_CLK fires 40 times. The input is a cubic
 * sweep, finest about zero. The offset is the top-plate difference midway between the
 * first decision that reads 0 and the last that reads 1 (positive: the comparator reads 1
 * with the plates level).
@@ -21,8 +21,8 @@ XLN cmp_n vssd vssd vddd vddd cmp_n_load sky130_fd_sc_hd__inv_1
 * INPUT SWEEP
 * 60 mV of differential input either side, about 52 mV at the top plates at tt.
 .param sweep = 60m
-.param t_mid = {420n + 31.5*31.25n}
-.param t_half = {32*31.25n}
+.param t_mid = {420n + 19.5*31.25n}
+.param t_half = {20*31.25n}
 Binp vinp_src 0 V = {vdd/2} + 0.5*sweep*pwr(max(-1, min(1, (time - t_mid)/t_half)), 3)
 Binn vinn_src 0 V = {vdd/2} - 0.5*sweep*pwr(max(-1, min(1, (time - t_mid)/t_half)), 3)
 
@@ -34,7 +34,7 @@ Vsmp smp_src 0 pwl(0 0 300n 0 300.2n {vddd})
 Rsmp smp_src smp 50
 Vcal cal_en 0 0
 Vpump pump 0 0
-Vcmp cmp_src 0 pulse(0 {vddd} 420n 200p 200p 15.425n 31.25n 64)
+Vcmp cmp_src 0 pulse(0 {vddd} 420n 200p 200p 15.425n 31.25n 40)
 Rcmp cmp_src cmp_clk 50
 Vup0 up0_src 0 pwl(0 0 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0)
 Rup0 up0_src up0 50
@@ -65,7 +65,7 @@ option klu
 option chgtol=1e-13
 option method=gear
 save v(xadc.topp) v(xadc.topn) v(cmp_n) v(vddd)
-tran 1n 2.42u
+tran 1n 1.67u
 let vd = v(xadc.topp) - v(xadc.topn)
 
 * LSB-ARRAY UNIT
@@ -79,12 +79,12 @@ echo "unit_mv = $&unit_mv"
 * Each decision is read 12 ns after its CMP_CLK edge and set against the top-plate
 * difference 0.2 ns before the edge. Within a few tenths of a mV of the trip point the
 * decisions scatter with the time steps, so the band between the first 0 and the last 1
-* is printed with the offset.
+* is printed with the offset: the larger of that overlap and the sweep step.
 let level = v(vddd)[0] / 2
 let first_zero = 1
 let last_one = -1
 let k = 0
-while k < 64
+while k < 40
   let t_edge = 420e-9 + 31.25e-9 * k - 0.2e-9
   let t_read = t_edge + 12.2e-9
   meas tran v_now find vd at=$&t_edge
@@ -102,7 +102,7 @@ end
 * Both answers inside the sweep, or no figure
 if (first_zero lt 1) and (last_one gt -1)
   let offset_mv = (first_zero + last_one) / 2 * 1e3
-  let band_mv = (last_one - first_zero) * 1e3
+  let band_mv = abs(last_one - first_zero) * 1e3
   let offset_units = abs(offset_mv / unit_mv)
   echo "band_mv = $&band_mv"
   echo "offset_mv = $&offset_mv"
