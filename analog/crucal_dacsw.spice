@@ -1,6 +1,6 @@
 * One cap pair: P plate and N plate with their rail and VCM switches.
 * HOLD keeps the VCM gate open while the MSB plates track the input.
-.subckt crucal_dacsw_slice BP BN UP DN HOLD VCM VDDA VSSA VDDD VSSD wr=1 wn=0.5 wcn=3 wcp=1
+.subckt crucal_dacsw_slice BP BN UP DN HOLD VCM VDDA VSSA VDDD VSSD wr=1 lr=0.15 wn=0.5 wcn=3 wcp=1
 
 * DRIVERS
 XUPB UP VSSD VSSD VDDD VDDD UPB sky130_fd_sc_hd__inv_1
@@ -11,13 +11,13 @@ XEN UP DN HOLD VSSD VSSD VDDD VDDD EN sky130_fd_sc_hd__nor3_1
 XENB EN VSSD VSSD VDDD VDDD ENB sky130_fd_sc_hd__inv_1
 
 * P PLATE
-XPR BP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
+XPR BP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XPG BP DND VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XPCN BP EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wcn} l=0.15 ad={0.29*wcn} as={0.29*wcn} pd={2*wcn+0.58} ps={2*wcn+0.58}
 XPCP BP ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.29*wcp} pd={2*wcp+0.58} ps={2*wcp+0.58}
 
 * N PLATE
-XNR BN DNB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
+XNR BN DNB VDDA VDDA sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 XNG BN UPD VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNCN BN EN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w={wcn} l=0.15 ad={0.29*wcn} as={0.29*wcn} pd={2*wcn+0.58} ps={2*wcn+0.58}
 XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.29*wcp} pd={2*wcp+0.58} ps={2*wcp+0.58}
@@ -28,16 +28,22 @@ XNCP BN ENB VCM VDDA sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.
 + SMP RST_TOP VCM VDDA VSSA VDDD VSSD
 
 * MSB SLICES
-* A 16 Cu plate is about 0.32 pF; 2 um of PMOS settles its step in well under 1 ns at ss.
+* A 16 Cu plate is about 0.32 pF. Its rail PMOS is sized by the off input gate instead
+* of by settling: while converting, the input PMOS leaks from a plate held at VDDA into
+* the input, by an amount that follows the input, and the rail switch turns that into
+* a droop of the plate. At ff and 85 C the first cut's 2 um at L 0.15 held the 16 Cu
+* plate 6.3 mV low. The rail PMOS is now 0.5 um a unit at L 0.18. At L 0.15 an off
+* PMOS leaks 44 nA an um at ff into a plate that tracks the input or sits on VSSA, and
+* at L 0.18 only 0.15 nA an um.
 * When one pair steps, the top plate kicks every plate still on VCM, and those plates
 * come back through their VCM gates. At ss, 1.62 V and -40 C only the low-Vt NMOS of
 * those gates conducts near mid-rail, so it is 0.75 um a unit and at least 3 um. With
 * the first cut's 0.25 um a unit the top plates were still 5 mV off at the decision.
-X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 wn=1 wcn=12 wcp=4
-X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 wn=0.5 wcn=6 wcp=2
-X7 BP7 BN7 UP7 DN7 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 wn=0.42 wcn=3 wcp=1
-X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
-X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.42 wn=0.42 wcn=3 wcp=1
+X9 BP9 BN9 UP9 DN9 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=8 lr=0.18 wn=1 wcn=12 wcp=4 ; rail PMOS for the input leak at ff
+X8 BP8 BN8 UP8 DN8 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=4 lr=0.18 wn=0.5 wcn=6 wcp=2 ; rail PMOS for the input leak at ff
+X7 BP7 BN7 UP7 DN7 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=2 lr=0.18 wn=0.42 wcn=3 wcp=1 ; rail PMOS for the input leak at ff
+X6 BP6 BN6 UP6 DN6 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=1 lr=0.18 wn=0.42 wcn=3 wcp=1 ; rail PMOS for the input leak at ff
+X5 BP5 BN5 UP5 DN5 SMP VCM VDDA VSSA VDDD VSSD crucal_dacsw_slice wr=0.5 lr=0.18 wn=0.42 wcn=3 wcp=1 ; rail PMOS for the input leak at ff
 
 * LSB SLICES
 * The LSB plates never track the input, so HOLD is tied low. The LSB top node kicks
