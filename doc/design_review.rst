@@ -38,13 +38,16 @@ Plan review
      - major
      - Reset conversions steer a signed start word until the reset code lies in 1014
        to 1017, at most four times.
-     - Not covered yet: the logic bench with model offsets of +/-10 mV is not built.
+     - logic bench cases offset_p10mv and offset_m10mv (every count crossed within 40
+       conversions of its reset); offset bench with row offset_in_start_reach (5
+       samples at tt, ss and ff); ``make cal-mismatch`` (doc/cal-mismatch.rst)
    * - R4
      - 10-bit conversions cannot meet the 11-bit agreement row.
      - major
      - Every conversion resolves b0, DOUT rounds D_cal/2 half up, the DC inputs lie at
        least 3 LSB11 from any gap.
-     - convert bench prints DRAW for the 16 inputs; the agree bench is not built yet.
+     - agree bench, row model_agreement (tt, ss, ff); model bench, row
+       missing_codes_10b
    * - R5
      - The ripple bench reads an uncalibrated code on the mid-scale gap, and 4 MHz =
        CLK/8 puts the same ripple phase on every decision.
@@ -56,7 +59,9 @@ Plan review
      - major
      - Signed delta, counts for 3 to 15, restart above 15, CAL_REQ taken in cycle 15,
        VALID low while CAL_BUSY, RST_N clears CAL_EN and PUMP at once.
-     - Not covered yet: the logic bench and the Icarus reset test are not built.
+     - logic bench cases delta_m1, delta_0, delta_2, delta_3, delta_15, delta_16,
+       cal_req_cycle_0 to 15, rst_n in each state, valid_low_while_busy; Icarus reset
+       test (row logic_reset)
    * - R7
      - The recovered count (delta - 1) and the fractional 31 - C_L/Ca are different
        quantities, an error of 1.5.
@@ -165,7 +170,7 @@ Review of the first landing
 
 A reviewer read the first landing's netlists, benches and logic and ran short
 simulations at single corners. The rows below are the faults found and what now covers
-each. D3, the comparator offset, comes with the model and is not covered yet.
+each.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +201,16 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        sigma of 1 to 1.5 % (note "Pump step spread over mismatch at ss").
      - pump rows (10 samples at tt, ss, ff); pumpconv rows; ``make mismatch``
        (doc/mismatch.rst)
+   * - D3
+     - The comparator offset was neither reported nor bounded, and the start word
+       steers at most 31 LSB-array units in four reset conversions.
+     - minor
+     - The offset bench sweeps the converter's own top plates through the trip point
+       with five mismatch samples a corner. Its row holds the offset within 25 units,
+       the start word's reach from its reset value of -6 towards -31; the model takes
+       the corner's nominal offset, and the datasheet reports the samples untrimmed.
+     - offset bench (offset_in_start_reach); model and agree benches; ``make
+       cal-mismatch``
    * - D4
      - CI sat at its time-outs: 38 min and about 200 CPU-minutes on 8 cores, ripple runs
        of 25 min, and a busier run timed out on cal, ripple and convert.
@@ -242,3 +257,95 @@ each. D3, the comparator offset, comes with the model and is not covered yet.
        benches/ripple_source.py writes benches/ripple_source.sp.
      - tests/test_ripple_source.py (the committed source is the generator's output,
        4 MHz, 100 mV, 1 ns edges, a quarter-cycle phase walk)
+
+Review of the corners-and-layout landing
+----------------------------------------
+
+A reviewer read the netlists, benches, layout script and logic against the remaining
+plan, converted a coherent sine in transistors at tt, ss and ff, and re-ran the dac
+bench at ff with the input held near full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ff with the input at +0.9 of full scale every dac pattern read higher than
+       at mid-scale (58.58 against 54.92 mV on the 16 Cu pattern): the low-Vt input
+       PMOS at zero gate-source voltage leaked up to 6.3 uA into a plate held on VDDA
+       through a 1.4 kohm rail switch, less as the input neared VDDA. The inleak bench
+       read 2.13 LSB11 on it.
+     - major
+     - Input PMOS at L 0.5 and 3.5 um a unit, MSB rail PMOS at 0.5 um a unit and
+       L 0.18 (note "Input-gate leak moved the held plates with the input at ff"). The
+       inleak bench read 0.132 LSB11 at ff, with sampling_thd -68.63 dB at ss.
+     - inleak bench, row input_leak_shift (at most 0.25 LSB11, tt, ss, ff); agree
+       bench at ff (model_agreement); input current in the datasheet
+   * - E2
+     - A stock constraint file gives cmp_p and cmp_n 25 ns from the rising edge,
+       where the logic has half a period less the comparator's decision time.
+     - major
+     - flow/constraint.sdc sets cmp_p and cmp_n 8.5 ns after the falling edge (6.93 ns
+       decision at ss with 0.1 mV, plus CMP_CLK's own path), declares cmp_clk a
+       generated clock of CLK, and holds UP, DN, SMP, CAL_EN, PUMP and RST_TOP to the
+       12 ns that the DAC needs before the comparison.
+     - flow bench, rows flow_violations, flow_setup_slack, flow_hold_slack
+   * - E3
+     - missing_codes_10b over 0 to 1023 would read about 124, and beyond full scale
+       DOUT ran on to 931 and 0 (logic bench on the model).
+     - minor
+     - Missing codes are counted between the DOUT codes of -full scale and +full
+       scale from a code-density ramp over exactly that range. crucal_sar holds D to
+       31 ... 2016 before the correction, so DOUT stays at its full-scale codes
+       beyond full scale (note "DOUT ran past its end codes beyond full scale").
+     - model bench (missing_codes_10b); logic bench case overrange
+   * - E4
+     - CAL_FAIL rises at the detection step of the 256th conversion of a count, one
+       later than "within 255" reads.
+     - minor
+     - Kept as the logic does it, checked to that conversion and stated in the
+       datasheet.
+     - logic bench cases no_gap_pump_zero, no_gap_binary_weights,
+       no_gap_second_count
+   * - E5
+     - The noise deck integrated at the tt point at every corner, so the model at ff
+       would have taken too narrow a noise bandwidth.
+     - minor
+     - The noise deck finds tint and vtrig from a transient at the corner it runs. At
+       ff it then read 578 uV and the model's SNDR 57.0 dB, so the comparator's
+       integration caps were doubled, which gives 407 uV at ff (note "Comparator noise
+       at ff").
+     - noise bench inside the model bench at tt, ss and ff; row comparator_noise at tt
+
+Cases found while building the model, logic bench and flow
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S7
+     - crucal_comp named its buffered clock clk, which ngspice folds onto the CLK
+       pin, so its two clock inverters latched the pin; a kit clkbuf_2 on CMP_CLK
+       reached only 0.12 V.
+     - major
+     - The buffered clock is clkd (note "Comparator clock buffer closed a loop on its
+       own pin").
+     - every bench that holds the comparator; a scratch transient with a clkbuf_2 on
+       CMP_CLK at ss (not a bench)
+   * - S8
+     - The model's input gain of 31 w5 / VDDA missed the sum of the extracted MSB
+       weights by 0.14 % at tt, a whole LSB11 at the agree bench's end inputs.
+     - minor
+     - The model takes the sum w9 + ... + w5 as the MSB plates' share (doc/model.rst).
+     - agree bench

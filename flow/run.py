@@ -20,6 +20,8 @@ CORNERS = {
     "slow": LIBS / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": LIBS / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+TYPICAL = LIBS / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+MODEL_SOURCES = [ROOT / "model/crucal_model.sv", ROOT / "model/crucal_tb.sv", ROOT / "rtl/crucal_sar.sv"]
 
 STA_SCRIPT = """\
 read_liberty {lib}
@@ -116,17 +118,68 @@ def power():
     return float(section.group(4)) * 1e6
 
 
+# POWER FROM A CONVERSION RECORD
+# 256 conversions of a sine near full scale in the model bench, with NMC_SUM preloaded,
+# give the logic's own activity; report_power then reads it at the typical corner.
+POWER_SCRIPT = """\
+read_liberty {lib}
+read_db {odb}
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {spef}
+read_vcd -scope crucal_tb/sar {vcd}
+report_power
+"""
+
+
+def activity_power():
+    binary = WORK / "crucal_tb.vvp"
+    vcd = WORK / "conversions.vcd"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in MODEL_SOURCES],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        fail("model build failed: " + build.stderr[-500:])
+    run = subprocess.run(["vvp", "-n", str(binary), f"+params={ROOT / 'model/crucal_tt.params'}",
+                          "+cal=0", "+nmc=48", "+mode=sine", "+amp=1.6", "+freq=995605.46875",
+                          "+points=256", f"+out={WORK / 'conversions.codes'}", f"+vcd={vcd}"],
+                         cwd=WORK, capture_output=True, text=True)
+    if run.returncode != 0 or "conversions = 256" not in run.stdout:
+        fail("model run for the activity failed: " + (run.stdout + run.stderr)[-500:])
+    script = WORK / "power.tcl"
+    script.write_text(POWER_SCRIPT.format(
+        lib=need(TYPICAL), odb=need(RESULTS / "6_final.odb"), sdc=need(FLOW / "constraint.sdc"),
+        spef=need(RESULTS / "6_final.spef"), vcd=need(vcd)))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            cwd=WORK, capture_output=True, text=True)
+    (WORK / "power.log").write_text(result.stdout + result.stderr)
+    return power_total(result.stdout, "the activity run")
+
+
+def power_total(text, where):
+    match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    if result_failed(text) or not match:
+        fail(f"no report_power total in {where}")
+    return float(match.group(1)) * 1e6
+
+
+def result_failed(text):
+    return bool(re.search(r"^\[?ERROR", text, re.M))
+
+
 def main():
     if "--report" not in sys.argv:
         run_flow()
     count = violations()
     slacks = [slack(corner, lib) for corner, lib in CORNERS.items()]
     logic_power = power()
+    recorded_power = activity_power()
     print(f"violations = {count}")
     print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.3f}")
     print(f"hold_slack_ns = {min(hold for _, hold in slacks):.3f}")
     print("logic power: slow corner (ss, 1.60 V, -40 C), default activity of the flow")
     print(f"logic_power_uw = {logic_power:.2f}")
+    print("logic power from 256 recorded conversions: tt, 1.80 V, 25 C")
+    print(f"logic_power_conv_uw = {recorded_power:.2f}")
 
 
 if __name__ == "__main__":

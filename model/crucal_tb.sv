@@ -183,6 +183,16 @@ module crucal_tb;
     if (rst_n && cal_busy && cycles % CYCLES == 0)
       cal_conversions++;
 
+  // WAVEFORM
+  // With +vcd=FILE the logic's nets are dumped, for the flow's power estimate.
+  string vcd_file = "";
+
+  initial
+    if ($value$plusargs("vcd=%s", vcd_file)) begin
+      $dumpfile(vcd_file);
+      $dumpvars(0, sar);
+    end
+
   // CALIBRATION TRACE
   // With +trace=FILE, one line a calibration conversion at its detection step:
   // conversion, mode (1 reset, 2 staircase), raw code, counts stored so far.

@@ -45,6 +45,7 @@ def staircase(folder, out):
     rows = [[int(f) for f in line.split()] for line in (folder / "cal.trace").read_text().splitlines()]
     if not rows:
         raise ValueError("empty calibration trace")
+    total = cm.figure((folder / "sine.log").read_text(), "nmc_sum")
     conversion = [r[0] for r in rows]
     code = [r[2] for r in rows]
     reset = [r[1] == 1 for r in rows]
@@ -55,23 +56,36 @@ def staircase(folder, out):
     axes.axhline(1023.5, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("Conversion of the calibration")
     axes.set_ylabel("D")
-    axes.set_title(f"Model calibration at tt: eight counts, NMC_SUM from the run's log")
+    axes.set_title(f"Model calibration at tt: eight counts, NMC_SUM = {total:g}")
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
 
 
+def region_widths(weights):
+    """Fractional missing codes of each reachable region: 32 less its span in whole-code widths."""
+    widths = daccodes.code_widths(weights)
+    counts = daccodes.missing_per_region(weights)
+    rows = []
+    for k, count in enumerate(counts):
+        if count is None:
+            continue
+        region = [w for w in widths[k * 32:(k + 1) * 32] if w > 0]
+        code = sorted(region)[len(region) // 2]
+        rows.append((k, 32 - sum(region) / code, count))
+    return rows
+
+
 def missing_codes(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         weights = daccodes.read_weights((runs / corner / "dac.log").read_text())
-        counts = daccodes.missing_per_region(weights)
-        regions = [k for k, c in enumerate(counts) if c is not None]
-        axes.plot(regions, [counts[k] for k in regions], "o-", markersize=2, linewidth=0.6,
-                  label=corner)
+        rows = region_widths(weights)
+        axes.plot([r[0] for r in rows], [r[1] for r in rows], linewidth=0.8,
+                  label=f"{corner}: {min(r[2] for r in rows)} to {max(r[2] for r in rows)} whole codes")
     axes.set_xlabel("MSB region (D[10:5])")
-    axes.set_ylabel("Missing codes at 11 bits")
+    axes.set_ylabel("Missing codes, fractional")
     axes.set_title("Missing codes per region, extracted array, no mismatch")
     axes.legend(fontsize=8)
     figure.tight_layout()

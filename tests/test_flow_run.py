@@ -72,3 +72,14 @@ def test_missing_or_garbled_metrics_fail(folders):
     (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
     with pytest.raises(SystemExit):
         flow_run.violations()
+
+
+def test_power_total_of_a_report_power_printout():
+    assert flow_run.power_total(POWER_REPORT, "a test") == pytest.approx(581.0)
+
+
+def test_power_total_fails_on_an_error_or_no_total():
+    with pytest.raises(SystemExit):
+        flow_run.power_total("[ERROR STA-0001] no design\n" + POWER_REPORT, "a test")
+    with pytest.raises(SystemExit):
+        flow_run.power_total("Group Internal Switching\n", "a test")

@@ -1,0 +1,240 @@
+Crucal datasheet
+================
+
+Crucal is a 10-bit, 2 MS/s differential SAR ADC for the I/Q baseband of a Bluetooth Low
+Energy receiver, on SKY130 (sky130A, 1.8 V devices). It samples the input on the MSB
+plates of a 6+5 bridge capacitor DAC under Vcm-based switching, resolves 11 bits in 16
+cycles of a 32 MHz clock and returns a calibrated 10-bit code. The DAC is built with a
+few codes missing at every MSB boundary. A pulsed PMOS charge pump steps the top plate
+as a test signal, and the logic counts the codes that the staircase jumps at the
+mid-scale boundary and subtracts that count from every code (missing-code-detection
+calibration, after "A Missing-Code-Detection Gain Error Calibration Achieving 63dB SNR
+for An 11-bit ADC", Sections III and IV).
+
+Every figure below names its source: *model* (the real-number model with parameters
+from block simulations at the same corner), *schematic* (transistors with estimated
+wire loads), *extracted* (benches that simulate the C-only extraction of the drawn
+array, the other blocks as schematics) or *flow* (the stock OpenROAD flow). The run
+that made it is named in each table.
+
+Block diagram
+-------------
+
+::
+
+   VINP,VINN --500R--> [crucal_sample] --MSB bottom plates--> [crucal_carray, P and N]
+                                                                MSB 16 8 4 2 1 | Ca | LSB 16 8 4 2 1 + dummy
+                                                                       |TOPP, TOPN
+   [crucal_dacsw: VDDA / VSSA / VCM switches,      ]           [crucal_comp] --CMP_P, CMP_N--> [crucal_sar]
+   [kit inverter drivers on VDDD, decoupling      ] <---------------- UP[9:0], DN[9:0] -------------+
+   [crucal_pump: drives TOPN, matched off device on TOPP] <--------- PUMP, CAL_EN ------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - in
+     - differential input around VCM; full scale is +/-VDDA differential
+   * - VCM
+     - in
+     - common mode, VDDA/2, from the receiver
+   * - VDDA, VSSA
+     - supply
+     - analog supply and ground, which are also the DAC references
+   * - VDDD, VSSD
+     - supply
+     - supply of the logic and the DAC drivers, at the level of VDDA
+   * - CLK
+     - in
+     - 32 MHz clock, 16 cycles a conversion
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - CAL_REQ
+     - in
+     - starts a calibration; synchronised by two flops and taken in cycle 15
+   * - NMC_LOAD, NMC_IN[7:0]
+     - in
+     - writes NMC_SUM, to restore a stored calibration
+   * - DOUT[9:0]
+     - out
+     - calibrated code
+   * - DRAW[10:0]
+     - out
+     - raw 11-bit code D
+   * - VALID
+     - out
+     - high for one cycle with each new DOUT and DRAW; low while CAL_BUSY is high
+   * - CAL_BUSY, CAL_DONE, CAL_FAIL
+     - out
+     - calibration state
+   * - NMC_SUM[7:0]
+     - out
+     - sum of the eight counts of the last calibration
+
+Timing
+------
+
+One conversion takes 16 cycles (500 ns at 32 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0 to 3
+     - SMP high: the MSB bottom plates track the input, the top plates sit on VCM
+   * - 3, falling edge
+     - RST_TOP falls and the top plates float; this edge is the sampling instant
+   * - 4
+     - SMP falls, the bottom plates go to VCM, and b10 is compared at mid-cycle
+   * - 5 to 14
+     - one cap pair set in the first half of each cycle, one comparison at mid-cycle (b9 to b0)
+   * - 15
+     - D is registered and the detection step runs
+   * - next 0
+     - DOUT, DRAW and VALID change at the rising edge that ends cycle 15
+
+CMP_CLK is the inverted clock gated to cycles 4 to 14, so every comparison starts at a
+falling edge of CLK and its decision is registered at the next rising edge.
+
+A calibration starts at the first cycle 15 after CAL_REQ has passed its two
+synchroniser flops. Each count begins with reset conversions, which place a start word
+on the LSB caps until the reset code lies in 1014 to 1017 (at most four times). Then
+each conversion takes one pump pulse in the tracking slot, and the count is stored when
+the code jumps by 3 to 15. After eight counts NMC_SUM is latched, CAL_DONE rises and
+conversions are published again. In the model at tt the whole calibration took
+CALCONV conversions (CALUS us). A count that has not ended after 255 conversions, reset
+conversions included, raises CAL_FAIL at the detection step of its 256th conversion,
+keeps the previous NMC_SUM and returns to normal conversion. RST_N clears CAL_EN and
+PUMP at once and sets NMC_SUM to 54.
+
+Transfer function
+-----------------
+
+The raw code D rises with VINP - VINN. Under Vcm-based switching, b10 to b6 set the MSB
+pairs and b5 to b1 the LSB pairs, so the codes lost at every MSB boundary fall where
+K = D[10:6] changes. The output is
+
+   DOUT = round((D - NMC_SUM x K / 8) / 2), half up,
+
+with D first held to 31 ... 2016, the codes that +/-full scale leave with no residue
+after the MSB pairs. An input beyond full scale therefore returns the full-scale code,
+with no wrap-around. With NMC_SUM at 48 (eight counts of 6, the quiet calibration at
+every corner) DOUT spans 16 at -VDDA to 915 at +VDDA, so 900 of the 1024 output codes
+are used, and 0 V lands between DOUT 465 and 466. The logic bench checks these end
+codes at +/-VDDA and at +/-1.1 VDDA.
+
+Electrical characteristics
+--------------------------
+
+VDDA = VDDD from 1.62 to 1.98 V, -40 to 85 C. The corners are tt (1.80 V, 27 C), ss
+(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Figures are
+from the clean-clone CI run of commit CIRUN (``bash .ci/run``), except where a row says
+otherwise.
+
+ELECTRICAL
+
+NMC_SUM that the model's calibration reaches, from the same run's model bench:
+
+NMCTABLE
+
+Without noise every count reads the whole gap of 6 codes, because the pump's step (at
+most 0.4 LSB11) is narrower than both partial codes beside it (about 0.7 LSB11), so
+NMC_SUM is 48. With the comparator's noise a count sometimes steps over one partial
+code and reads 7. The transistor decks preload 54, the logic's reset value, which lies
+within a count of 1 of both.
+
+Comparator offset
+-----------------
+
+The offset is untrimmed. The offset bench sweeps the top plates of the whole converter
+slowly through the comparator's trip point and reads it as a top-plate difference; the
+calibration's reset conversions absorb it, and the project row holds it within the 25
+LSB-array units that the start word can take back. From five fixed-seed mismatch
+samples at each corner (extracted array, schematic comparator):
+
+OFFSETTABLE
+
+Power
+-----
+
+POWERTABLE
+
+Area
+----
+
+The drawn crucal_carray is 101.2 x 59.9 um (6063 um2), both sides with their dummy ring
+(layout/carray.py, DRC clean and LVS matched in signoff/carray.toml). The other analog
+blocks are schematics and are not drawn yet. The logic placed and routed by the flow
+takes LOGICAREA.
+
+.. image:: carray_layout.png
+
+Input current
+-------------
+
+The inleak bench reads the DC current into VINP with the input at +0.9 of full scale,
+while tracking (SMP and RST_TOP high) and while converting with every MSB plate on a
+rail. The inputs of the ADC are the 500 ohm sources of the receiver, so these currents
+move the sampled input by at most INLEAKMV.
+
+INLEAKTABLE
+
+Plots
+-----
+
+The plots come from the model runs of the CI run named above, drawn by
+scripts/datasheet_plots.py.
+
+.. image:: model_spectrum.png
+
+.. image:: cal_staircase.png
+
+.. image:: missing_codes.png
+
+What the model leaves out
+-------------------------
+
+The model takes the DAC's weights, the pump's staircase, the comparator's noise and
+offset and the input gates' lag from block decks at its corner (doc/model.rst). It
+leaves out:
+
+- the DAC's settling residue at each decision, which the dacsettle bench holds under
+  0.25 LSB11 in transistors;
+- the leak of the off input gates into the held plates, which the inleak bench holds
+  under 0.25 LSB11;
+- reference and VCM ripple and the driver ripple of the ripple bench;
+- the harmonics of the input gates above the third, since the track bench's whole THD
+  is put into the third harmonic's lag coefficient;
+- mismatch, since the SNDR row runs at the corners without mismatch samples.
+
+The model and the transistors are compared on the 16 DC inputs of tests/cases/ by the
+agree bench, at 11 bits.
+
+Departures from the source design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Departure
+     - Reason
+   * - cap_mim_m3_1 units of 3 x 3 um
+     - SKY130's MIM capacitor; at this size the unit matches to about 0.15 %, and the top-plate parasitic stays small against it
+   * - a 6+5 bridge resolving 11 bits in calibration and 10 in use
+     - every conversion resolves b0, so the agreement with the model holds at 11 bits, and DOUT rounds the corrected code to 10 bits
+   * - a 1.8 V supply
+     - the kit's core devices; full scale is +/-VDDA
+   * - a longer, weaker pump pulse
+     - a packet of the charge of a node precharged to VDDA and shared onto TOPN through a series switch over several ns; a timed weak-inversion current spread by 18 % with mismatch, the shared charge by 1 to 2 %
+   * - only the MSB plates sample
+     - with every plate sampling, a full-scale input drives the LSB top node past a rail, where its reset switches conduct
+   * - the MSB code in D_cal is D[10:6]
+     - under Vcm-based switching the codes are lost only where D[10:6] changes, so the count is subtracted once for each step of K = D[10:6]
