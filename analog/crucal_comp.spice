@@ -12,8 +12,8 @@ xm1 pre_p INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd
 xm2 pre_n INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matched to xm1
 xmpre1 pre_p clkd VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge settles within 1 ns
 xmpre2 pre_n clkd VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matched to xmpre1
-xmcap1 VSSA pre_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 40 fF, sets integration time and noise; 20 fF integrated in 0.76 ns at ff and read 0.58 mV
-xmcap2 VSSA pre_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matched to xmcap1
+xmcap1 VSSA pre_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; about 20 fF, sets integration time and noise
+xmcap2 VSSA pre_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matched to xmcap1
 
 * STRONGARM LATCH
 * The pmos inputs turn on only after the preamplifier outputs have fallen by one threshold,

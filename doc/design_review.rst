@@ -290,7 +290,7 @@ bench at ff with the input held near full scale.
      - A stock constraint file gives cmp_p and cmp_n 25 ns from the rising edge,
        where the logic has half a period less the comparator's decision time.
      - major
-     - flow/constraint.sdc sets cmp_p and cmp_n 8.5 ns after the falling edge (6.93 ns
+     - flow/constraint.sdc sets cmp_p and cmp_n 6.5 ns after the falling edge (4.59 ns
        decision at ss with 0.1 mV, plus CMP_CLK's own path), declares cmp_clk a
        generated clock of CLK, and holds UP, DN, SMP, CAL_EN, PUMP and RST_TOP to the
        12 ns that the DAC needs before the comparison.
@@ -317,9 +317,9 @@ bench at ff with the input held near full scale.
        would have taken too narrow a noise bandwidth.
      - minor
      - The noise deck finds tint and vtrig from a transient at the corner it runs. At
-       ff it then read 578 uV and the model's SNDR 57.0 dB, so the comparator's
-       integration caps were doubled, which gives 407 uV at ff (note "Comparator noise
-       at ff").
+       ff it then reads 578 uV and the model's SNDR about 57 dB. Doubling the
+       comparator's integration caps gave 407 uV and 58.0 dB but broke the cal bench at
+       ss, so it was taken back (note "Comparator noise at ff").
      - noise bench inside the model bench at tt, ss and ff; row comparator_noise at tt
 
 Cases found while building the model, logic bench and flow

@@ -24,13 +24,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports {cmp_p cmp
 set_load 0.02 [all_outputs]
 
 # COMPARATOR DECISION
-# Decision time of crucal_comp at ss, 1.62 V and -40 C: 6.53 ns from CMP_CLK rising (50 %) to
+# Decision time of crucal_comp at ss, 1.62 V and -40 C: 4.22 ns from CMP_CLK rising (50 %) to
 # OUTP or OUTN crossing 50 %, with 1 mV across 0.7 pF top plates and the clock through a kit
-# clkbuf_2, and 6.93 ns with 0.1 mV (scratch transient on the comparator schematic with its
-# 40 fF integration caps). 8.5 ns adds 1.6 ns for CMP_CLK's own path through its gate and
-# output buffer, which the registers' clock tree does not share. The SR latch moves no
-# earlier than the CMP_CLK edge.
-set_input_delay -clock clk -clock_fall -max 8.5 [get_ports {cmp_p cmp_n}]
+# clkbuf_2, and 4.59 ns with 0.1 mV (scratch transient on the comparator schematic). 6.5 ns
+# adds 1.9 ns for smaller inputs and for CMP_CLK's own path through its gate and output
+# buffer, which the registers' clock tree does not share. The SR latch moves no earlier
+# than the CMP_CLK edge.
+set_input_delay -clock clk -clock_fall -max 6.5 [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports {cmp_p cmp_n}]
 
 # DAC AND PUMP CONTROLS

@@ -15,8 +15,7 @@ Cause
 Fix
   The buffered clock is clkd. With a clkbuf_2 on CMP_CLK the cell then decided a 1 mV
   input in 4.22 ns at ss, 1.62 V and -40 C (scratch transient, comparator schematic on
-  0.7 pF a side). With the integration caps doubled afterwards (note "Comparator noise
-  at ff") the same transient reads 6.53 ns, and 6.93 ns with 0.1 mV, which set the
-  flow's input delay for CMP_P and CMP_N.
+  0.7 pF a side), and 4.59 ns with 0.1 mV, which set the flow's input delay for CMP_P
+  and CMP_N.
   Every bench that holds the comparator ran again on the fixed cell in the clean-clone
   CI run named in the README.
