@@ -1,5 +1,8 @@
 * PRELOAD
-* NMC_SUM takes 54, eight times the designed count of 6.7, while NMC_LOAD is high.
+* NMC_SUM takes 54 while NMC_LOAD is high: the logic's reset value, eight times the
+* designed count of 6.7. A full calibration reads 48 without noise and up to 52 with the
+* comparator's noise (model bench). The decks judge DRAW, or DOUT against a clean code
+* of the same run, so the preload moves none of their figures.
 Vreq cal_req 0 0
 Vload load_src 0 pwl(0 0 150n 0 150.2n {vddd} 250n {vddd} 250.2n 0)
 Rload load_src nmc_load 50
