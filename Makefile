@@ -53,7 +53,8 @@ mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py
 
 # The calibrating converter with 5 mismatch samples at tt, each with its own comparator
-# offset; the table goes to doc/cal-mismatch.rst, failures too. About 35 CPU-minutes.
+# offset; the table goes to doc/cal-mismatch.rst, failures too. 95 CPU-minutes in its last
+# run, on a busy machine.
 cal-mismatch: cosim analog/crucal_carray.spice layout
 	python3 scripts/mismatch.py cal
 

@@ -43,3 +43,27 @@ def test_empty_or_garbled_values_fail(tmp_path):
         mismatch.read_values(path)
     with pytest.raises(FileNotFoundError):
         mismatch.read_values(tmp_path / "none.csv")
+
+
+def write_cal_run(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "command.log").write_text(text)
+
+
+def test_cal_runs_nominal_first_and_every_figure(tmp_path):
+    good = "nmc_dac = 6\nnmc_rec = {}\nconversions = 15\nnmc_err = {}\n"
+    write_cal_run(tmp_path, "tt_sample_2", good.format(8, 2))
+    write_cal_run(tmp_path, "tt", good.format(6, 0))
+    write_cal_run(tmp_path, "tt_sample_1", good.format(7, 1))
+    runs = mismatch.read_cal_runs(tmp_path)
+    assert [r[0] for r in runs] == ["tt", "tt sample 1", "tt sample 2"]
+    text = mismatch.cal_rst(runs, "abc1234", 12.0, 2)
+    assert text.count("     - yes") == 2 and text.count("     - no") == 1
+
+
+def test_cal_run_without_a_count_fails(tmp_path):
+    write_cal_run(tmp_path, "tt", "nmc_dac = 6\nnmc_rec = 6\nconversions = 15\nnmc_err = 0\n")
+    write_cal_run(tmp_path, "tt_sample_1", "nmc_dac = 6\nconversions = 44\n")
+    with pytest.raises(ValueError):
+        mismatch.read_cal_runs(tmp_path)
