@@ -109,8 +109,8 @@ synchroniser flops. Each count begins with reset conversions, which place a star
 on the LSB caps until the reset code lies in 1014 to 1017 (at most four times). Then
 each conversion takes one pump pulse in the tracking slot, and the count is stored when
 the code jumps by 3 to 15. After eight counts NMC_SUM is latched, CAL_DONE rises and
-conversions are published again. In the model at tt the whole calibration took
-CALCONV conversions (CALUS us). A count that has not ended after 255 conversions, reset
+conversions are published again. In the model the whole calibration took 134, 172 and
+150 conversions at tt, ss and ff (67, 86 and 75 us). A count that has not ended after 255 conversions, reset
 conversions included, raises CAL_FAIL at the detection step of its 256th conversion,
 keeps the previous NMC_SUM and returns to normal conversion. RST_N clears CAL_EN and
 PUMP at once and sets NMC_SUM to 54.
@@ -128,7 +128,8 @@ with D first held to 31 ... 2016, the codes that +/-full scale leave with no res
 after the MSB pairs. An input beyond full scale therefore returns the full-scale code,
 with no wrap-around. With NMC_SUM at 48 (eight counts of 6, the quiet calibration at
 every corner) DOUT spans 16 at -VDDA to 915 at +VDDA, so 900 of the 1024 output codes
-are used, and 0 V lands between DOUT 465 and 466. The logic bench checks these end
+are used. 0 V lies on the b10 threshold, between D = 1020 and 1027 on either side of
+the mid-scale gap at tt, which correct to DOUT 465 and 466. The logic bench checks these end
 codes at +/-VDDA and at +/-1.1 VDDA.
 
 Electrical characteristics
@@ -136,14 +137,127 @@ Electrical characteristics
 
 VDDA = VDDD from 1.62 to 1.98 V, -40 to 85 C. The corners are tt (1.80 V, 27 C), ss
 (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Figures are
-from the clean-clone CI run of commit CIRUN (``bash .ci/run``), except where a row says
+from the clean-clone CI run of commit e38f4ec (``bash .ci/run``, 2026-12-20), except where a row says
 otherwise.
 
-ELECTRICAL
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+   * - SNDR after calibration, sine near fs/2 at -1 dBFS, 4096 points
+     - 57.65 (ff)
+     - 57.70
+     - 58.39 (ss)
+     - dB
+     - model
+   * - Missing codes at 10 bits after calibration, between the codes of +/-full scale
+     - 0
+     - 0
+     - 0
+     - codes
+     - model
+   * - Model against transistors, DRAW of 16 DC inputs
+     - 1
+     - 1
+     - 1
+     - LSB11
+     - model and extracted
+   * - Missing codes per MSB region at 11 bits, 10 mismatch samples a corner
+     - 3
+     - 3
+     - 3
+     - codes
+     - extracted
+   * - Recovered count against the DAC's own count
+     - 0 (tt, ss)
+     - 0
+     - 1 (ff)
+     - codes
+     - extracted
+   * - Test-signal step over the first 64 pulses, 10 mismatch samples a corner
+     - 0.294 (ss)
+     -
+     - 0.391 (ff)
+     - LSB11
+     - extracted
+   * - Sampled input settling error at the sampling instant
+     - 0.0012 (tt)
+     - 0.0012
+     - 0.021 (ff)
+     - LSB11
+     - extracted
+   * - DAC residue at a decision
+     - 0.053 (ff)
+     - 0.088
+     - 0.088 (tt)
+     - LSB11
+     - extracted
+   * - THD of the held input, 968.75 kHz at 98 % of full scale
+     - -74.7 (tt)
+     - -74.7
+     - -68.6 (ss)
+     - dB
+     - extracted
+   * - Top-plate shift from the off input gates, +/-0.9 of full scale
+     - 0.0009 (tt)
+     - 0.0009
+     - 0.132 (ff)
+     - LSB11
+     - extracted
+   * - Comparator input noise, estimate from .noise at each corner's integration point
+     - 206 (ss)
+     - 326
+     - 578 (ff)
+     - uV rms
+     - schematic
+   * - Mid-scale code change with 100 mV, 4 MHz ripple on VDDD, 32 conversions
+     - 0
+     - 0
+     - 0
+     - LSB10
+     - extracted
+   * - Idle pump leakage into a top plate
+     - 0.00000004 (ss)
+     - 0.000005
+     - 0.0003 (ff)
+     - nA
+     - extracted
+   * - Power from VDDA and VCM, 1.8 V, 27 C
+     -
+     - 13.8
+     -
+     - uW
+     - extracted
+
+The noise figure at tt is the locked row's; those at ss and ff come from the same deck
+inside the model bench at those corners.
 
 NMC_SUM that the model's calibration reaches, from the same run's model bench:
 
-NMCTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - With the comparator's noise
+     - Without noise
+     - Conversions (with noise)
+   * - tt
+     - 50
+     - 48
+     - 134
+   * - ss
+     - 48
+     - 48
+     - 172
+   * - ff
+     - 48
+     - 48
+     - 150
 
 Without noise every count reads the whole gap of 6 codes, because the pump's step (at
 most 0.4 LSB11) is narrower than both partial codes beside it (about 0.7 LSB11), so
@@ -160,20 +274,70 @@ calibration's reset conversions absorb it, and the project row holds it within t
 LSB-array units that the start word can take back. From five fixed-seed mismatch
 samples at each corner (extracted array, schematic comparator):
 
-OFFSETTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without mismatch (mV)
+     - Samples: least to greatest (mV)
+     - Mean, sigma of the samples (mV)
+     - Largest, LSB-array units
+   * - tt
+     - +1.42
+     - -6.68 to +0.17
+     - -3.95, 2.57
+     - 3.71
+   * - ss
+     - +0.82
+     - -3.50 to +0.37
+     - -1.81, 1.70
+     - 2.14
+   * - ff
+     - -0.03
+     - -6.58 to -0.59
+     - -2.88, 2.31
+     - 3.37
+
+Over all 15 samples the mean is -2.9 mV and the sigma 2.3 mV. A positive offset reads 1
+with the plates level. The sweep is cubic and finest near zero, and the decisions
+scatter over up to a few mV about the trip point in some samples (8.9 mV in one at ss),
+so each figure is the middle of that band. Five samples a corner say little about the
+tails; the mean of the samples lies well away from the runs without mismatch, which we
+have not explained.
 
 Power
 -----
 
-POWERTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Power
+     - Source
+   * - VDDA: comparator, DAC references, pump, sampling drivers of SMPB
+     - 14.0 uW
+     - convert bench at tt, extracted
+   * - VCM: the DAC's mid level
+     - -0.25 uW (VCM takes current back)
+     - convert bench at tt, extracted
+   * - VDDD: DAC drivers, SMPD and reset drivers, clock buffer
+     - 4.0 uW
+     - convert bench at tt, extracted
+   * - Logic, crucal_sar at 32 MHz
+     - 1110 uW at tt from the activity of 256 recorded conversions; 568 uW at ss with the flow's default activity
+     - flow (report_power on the routed netlist)
+
+The specification's power row counts VDDA and VCM, 13.8 uW at tt against 300 uW. The
+logic dominates: it holds 128 flip-flops on the 32 MHz clock, and the flow added 83
+delay buffers for hold at the fast corner. The convert bench runs the logic in d_cosim,
+so its VDDD figure holds no logic.
 
 Area
 ----
 
 The drawn crucal_carray is 101.2 x 59.9 um (6063 um2), both sides with their dummy ring
 (layout/carray.py, DRC clean and LVS matched in signoff/carray.toml). The other analog
-blocks are schematics and are not drawn yet. The logic placed and routed by the flow
-takes LOGICAREA.
+blocks are schematics and are not drawn yet. The logic is placed and routed by the flow at 25 % utilisation.
 
 .. image:: carray_layout.png
 
@@ -182,10 +346,27 @@ Input current
 
 The inleak bench reads the DC current into VINP with the input at +0.9 of full scale,
 while tracking (SMP and RST_TOP high) and while converting with every MSB plate on a
-rail. The inputs of the ADC are the 500 ohm sources of the receiver, so these currents
-move the sampled input by at most INLEAKMV.
+rail (inleak bench, same CI run, extracted). Behind the bench's 500 ohm sources the
+largest, 118 nA at ff while converting, drops 59 uV, and it flows only while the input
+gates are off.
 
-INLEAKTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - While tracking
+     - While converting
+   * - tt
+     - 0.10 nA
+     - -0.53 nA
+   * - ss
+     - 0.07 nA
+     - 0.03 nA
+   * - ff
+     - 6.6 nA
+     - -118 nA
+
+A negative current flows out of the converter into the source.
 
 Plots
 -----

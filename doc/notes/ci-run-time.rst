@@ -116,3 +116,23 @@ Clean-clone CI run of commit 721623f
   92.8 in all, every figure as in the run of 0610907. Nothing else ran on the machine
   in either run, so the 1.6 times longer ripple runs are the machine's own speed. At
   the slower speed the budget still holds, with 2.8 min to spare on the longest run.
+
+Clean-clone CI run of commit e38f4ec
+  The landing that adds the model, agree, offset, inleak, logic and flow benches. The
+  whole ``.ci/run`` took 40 min on the 8-core machine and 268 CPU-minutes of user time,
+  with nothing else running: ripple 62.9 run-minutes (longest 21.5), cal 45.8 (longest
+  16.6), pump 44.9, agree 33.4 (longest 11.2), dac 15.7, offset 13.1, model 11.1,
+  convert 10.8, pumpconv 8.3, flow 7.0 and the short benches 6.7; 259.6 in all. The
+  budget is missed on every count, and the miss stands in signoff/pending.
+
+  Most of it is the machine. On the same quiet machine one pump run of commit 74b6436,
+  the previous landing, took 78 s and one of e38f4ec 83 s, where the CI run of 721623f
+  averaged 38 s a pump run with eight at once. The old benches took 2.1 to 2.4 times
+  their minutes in that run. The new benches add 67 run-minutes, which at the previous
+  machine's speed would be about 30, for about 115 in all.
+
+Next
+  - The agree bench repeats the convert deck at tt, which the power row already runs.
+    The locked rows name both benches, so only a cheaper deck serves here.
+  - The offset rows take 15 runs; the sweep could stop at the first 0 after a 1.
+  - The whole-converter decks still spend their time at the clock edges (above).
