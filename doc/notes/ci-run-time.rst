@@ -134,5 +134,6 @@ Clean-clone CI run of commit e38f4ec
 Next
   - The agree bench repeats the convert deck at tt, which the power row already runs.
     The locked rows name both benches, so only a cheaper deck serves here.
-  - The offset rows take 15 runs; the sweep could stop at the first 0 after a 1.
+  - The offset row runs 15 samples of a 1.67 us deck of the whole core. A comparator
+    on a lumped load would cost less, but it would no longer see its own top plates.
   - The whole-converter decks still spend their time at the clock edges (above).
