@@ -92,9 +92,11 @@ Plan review
      - minor
      - The pump bench pulses a static DAC, the dac bench steps weights without the
        logic, each run stays under 15 min.
-     - Met: the clean-clone CI run of commit 721623f took 94 CPU-minutes and 19 min on
-       8 cores, with no run over 12.2 min (row D4 below). Not run on a 2-core machine;
-       by its CPU time it would need about 50 of CI's 120 minutes there.
+     - Not met now (signoff/pending, ci-run-time). The clean-clone CI run of commit
+       e38f4ec took 268 CPU-minutes and 40 min on 8 cores, with ripple runs of 21.5
+       min, on a machine about twice as slow as the one that ran 721623f in 94
+       CPU-minutes (row D4). Not run on a 2-core machine; at 268 CPU-minutes it would
+       need more than CI's 120 minutes there.
 
 Later cases
 -----------
@@ -223,13 +225,13 @@ each.
        stages are drawn as one device a side with m (44 devices fewer), and the ripple
        deck runs two clean conversions instead of four with a 5 ns step limit. None of
        the checked figures moved by a tenth of its margin.
-     - Met. The clean-clone CI run of commit 721623f took 94 CPU-minutes of user time
-       and 19 min on 8 cores, with ripple runs of up to 12.2 min and cal at ss 7.2 min;
-       the run of 0610907 just before, with the same decks, took 80 CPU-minutes and 14
-       min, ripple 7.7 min, so the machine's speed moves these times by about 1.5. Part
-       of the gain against the run of commit 9b6ff2e (137 CPU-minutes, 28 min, ripple
-       17.3 min) is the machine as well: its cal runs took 11.5 min with only the
-       drivers changed since. Per-bench times in the README
+     - Met in the clean-clone CI run of commit 721623f (94 CPU-minutes of user time, 19
+       min on 8 cores, ripple runs of up to 12.2 min). Not met in the run of e38f4ec,
+       which adds the model, agree, offset, inleak and flow benches: 268 CPU-minutes,
+       40 min, ripple 21.5 min. One pump run of the previous landing took 78 s alone on
+       that machine against 38 s a run in the CI of 721623f, so most of the growth is
+       the machine, and the new benches add 67 of its 260 run-minutes (note "Whole-
+       converter benches ran into their time-outs"; pending row ci-run-time)
    * - D5
      - At ss the top plates still moved 5.7 and 2.9 mV (LSB11 1.53 mV) in the last 3 ns
        before the second and third decisions of a -905 LSB11 conversion.
@@ -284,8 +286,9 @@ bench at ff with the input held near full scale.
      - Input PMOS at L 0.5 and 3.5 um a unit, MSB rail PMOS at 0.5 um a unit and
        L 0.18 (note "Input-gate leak moved the held plates with the input at ff"). The
        inleak bench read 0.132 LSB11 at ff, with sampling_thd -68.63 dB at ss.
-     - inleak bench, row input_leak_shift (at most 0.25 LSB11, tt, ss, ff); agree
-       bench at ff (model_agreement); input current in the datasheet
+     - inleak bench, row input_leak_shift (at most 0.25 LSB11, tt, ss, ff; 0.132 at ff
+       in the clean-clone CI run of e38f4ec); agree bench at ff (1 LSB11 in that run);
+       input current in the datasheet
    * - E2
      - A stock constraint file gives cmp_p and cmp_n 25 ns from the rising edge,
        where the logic has half a period less the comparator's decision time.
@@ -294,7 +297,8 @@ bench at ff with the input held near full scale.
        decision at ss with 0.1 mV, plus CMP_CLK's own path), declares cmp_clk a
        generated clock of CLK, and holds UP, DN, SMP, CAL_EN, PUMP and RST_TOP to the
        12 ns that the DAC needs before the comparison.
-     - flow bench, rows flow_violations, flow_setup_slack, flow_hold_slack
+     - flow bench, rows flow_violations, flow_setup_slack, flow_hold_slack (0
+       violations, 0.348 ns setup and 0.207 ns hold in the CI run of e38f4ec)
    * - E3
      - missing_codes_10b over 0 to 1023 would read about 124, and beyond full scale
        DOUT ran on to 931 and 0 (logic bench on the model).
@@ -303,7 +307,8 @@ bench at ff with the input held near full scale.
        scale from a code-density ramp over exactly that range. crucal_sar holds D to
        31 ... 2016 before the correction, so DOUT stays at its full-scale codes
        beyond full scale (note "DOUT ran past its end codes beyond full scale").
-     - model bench (missing_codes_10b); logic bench case overrange
+     - model bench (missing_codes_10b, 0 at tt, ss, ff in the CI run of e38f4ec);
+       logic bench case overrange
    * - E4
      - CAL_FAIL rises at the detection step of the 256th conversion of a count, one
        later than "within 255" reads.
@@ -320,7 +325,8 @@ bench at ff with the input held near full scale.
        ff it then reads 578 uV and the model's SNDR about 57 dB. Doubling the
        comparator's integration caps gave 407 uV and 58.0 dB but broke the cal bench at
        ss, so it was taken back (note "Comparator noise at ff").
-     - noise bench inside the model bench at tt, ss and ff; row comparator_noise at tt
+     - noise bench inside the model bench at tt, ss and ff (326, 206 and 578 uV, SNDR
+       57.70, 58.39 and 57.65 dB in the CI run of e38f4ec); row comparator_noise at tt
 
 Cases found while building the model, logic bench and flow
 ----------------------------------------------------------
