@@ -64,8 +64,9 @@ sine near fs/2 at -1 dBFS, read 57.70 dB at tt, 58.39 dB at ss and 57.65 dB at f
 no missing code at 10 bits at any corner (model, parameters from the extracted array
 and the block schematics at each corner). On the 16 DC inputs the model's DRAW agreed
 with the transistors' within 1 LSB11 at tt, ss and ff (10, 7 and 5 of the 16 inputs
-differ by 1 at tt, ss and ff, and the rest agree exactly). The cal bench recovered a count of 6 against the DAC's
-own 6 at tt and ss and 7 at ff, where the staircase stepped over one partial code. The
+differ by 1 at tt, ss and ff, and the rest agree exactly). The cal bench recovered a
+count of 6 against the DAC's own 6 at tt and ss and 7 at ff, where the staircase
+stepped over one partial code. The
 comparator offset over five mismatch samples a corner ran from -6.7 to +0.4 mV on the
 top plates, at most 3.7 of the 25 LSB-array units that the start word can steer.
 
@@ -101,8 +102,9 @@ cal-mismatch` run the DAC, pump and calibration rows with more samples outside C
   by the comparator's decision time at ss, declares cmp_clk a generated clock, and holds
   the DAC and pump controls to the DAC's settling time.
 - Four planted faults: the P-side 16 Cu input PMOS on the wrong phase (settling), input
-  gates a quarter as wide (model SNDR), a count stored as delta (logic bench), and a
-  bridge unit left out of the layout (LVS, signoff/carray.toml).
+  gates a quarter as wide (model SNDR), a count stored as delta (logic bench), and the
+  bridge capacitor drawn at unit size (LVS, signoff/carray.toml). All four were caught
+  in the run under Results.
 
 doc/datasheet.rst gives the pins, timing, transfer function, electrical figures over the
 corners, offset, power by supply and the departures from the source design.
