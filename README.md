@@ -67,8 +67,9 @@ with the transistors' within 1 LSB11 at tt, ss and ff (10, 7 and 5 of the 16 inp
 differ by 1 at tt, ss and ff, and the rest agree exactly). The cal bench recovered a
 count of 6 against the DAC's own 6 at tt and ss and 7 at ff, where the staircase
 stepped over one partial code. The
-comparator offset over five mismatch samples a corner ran from -6.7 to +0.4 mV on the
-top plates, at most 3.7 of the 25 LSB-array units that the start word can steer.
+comparator offset, untrimmed, over five mismatch samples a corner ran from -6.7 to
++0.4 mV on the top plates, with a sigma of 2.3 mV over the 15 samples, at most 3.7 of
+the 25 LSB-array units that the start word can steer (doc/datasheet.rst).
 
 This landing fixed the input gates' leak at ff (note "Input-gate leak moved the held
 plates with the input at ff"), a latch that the comparator's clock buffer formed on its
