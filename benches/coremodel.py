@@ -113,10 +113,6 @@ def read_codes(text):
     return codes
 
 
-def printed(text, name):
-    return calrun.figure(text, name)
-
-
 # MEASURES
 
 def coherent_bin(points, frequency, rate=SAMPLE_RATE):
