@@ -79,6 +79,8 @@ def main():
     text, _ = cm.run(binary, folder, "quiet", {
         "params": quiet, "cal": 1, "mode": "sine", "amp": f"{SINE_LEVEL * vdda:.9g}",
         "freq": f"{frequency:.9g}", "points": 64})
+    if cm.figure(text, "cal_done") != 1:
+        raise RuntimeError("the calibration without noise did not finish")
     nmc_quiet = cm.figure(text, "nmc_sum")
 
     print(f"noise_uv = {blocks['noise_rms'] * 1e6:.6g}")
