@@ -8,6 +8,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import coremodel  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
@@ -21,7 +24,6 @@ CORNERS = {
     "fast": LIBS / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 TYPICAL = LIBS / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-MODEL_SOURCES = [ROOT / "model/crucal_model.sv", ROOT / "model/crucal_tb.sv", ROOT / "rtl/crucal_sar.sv"]
 
 STA_SCRIPT = """\
 read_liberty {lib}
@@ -133,12 +135,11 @@ report_power
 
 
 def activity_power():
-    binary = WORK / "crucal_tb.vvp"
     vcd = WORK / "conversions.vcd"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in MODEL_SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        fail("model build failed: " + build.stderr[-500:])
+    try:
+        binary = coremodel.build(WORK)
+    except RuntimeError as error:
+        fail(str(error)[-500:])
     run = subprocess.run(["vvp", "-n", str(binary), f"+params={ROOT / 'model/crucal_tt.params'}",
                           "+cal=0", "+nmc=48", "+mode=sine", "+amp=1.6", "+freq=995605.46875",
                           "+points=256", f"+out={WORK / 'conversions.codes'}", f"+vcd={vcd}"],
