@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -10,6 +11,8 @@ ROOT = cm.ROOT
 CASES = ROOT / "tests/cases/convert_dc.sp"
 INPUTS = 16
 PRELOAD = 54
+TRIP_TOLERANCE = 0.1   # LSB11; the trip point's allowed shift under the decks' step control
+BAND_LIMIT = 0.3       # LSB11; widest offset-deck decision band the model's offset may come from
 
 
 def dc_inputs(text, vdda):
@@ -38,6 +41,53 @@ def largest_difference(transistor, model):
     return max(abs(a - b) for a, b in zip(transistor, model))
 
 
+# THRESHOLDS
+
+def band_lsb(band_v, weights):
+    if band_v < 0:
+        raise ValueError("a decision band cannot be negative")
+    return band_v / cm.daccodes.lsb11(weights)
+
+
+def code_of(level, weights):
+    """DRAW for a comparator input of this many top-plate volts, as the model decides."""
+    code = 0
+    switched = 0.0
+    bits = cm.daccodes.BITS
+    for m in range(bits):
+        bit = level > switched
+        code = (code << 1) | bit
+        if m < cm.daccodes.CAPS:
+            step = weights[cm.daccodes.CAPS - 1 - m]
+            switched += step if bit else -step
+    return code
+
+
+def judge(transistor, model, level, weights, tolerance=TRIP_TOLERANCE):
+    """Distances in LSB11 from the model's thresholds, and whether a difference is allowed.
+
+    level is the model's comparator input (gain x input + offset). The threshold that
+    counts for a differing input is the one between the model's code and the
+    transistors' code; a code beyond the next one over lies past no single threshold.
+    """
+    if code_of(level, weights) != model:
+        raise ValueError(f"the model's code {model} is not the code of its own thresholds "
+                         f"({code_of(level, weights)})")
+    lsb = cm.daccodes.lsb11(weights)
+    low, high = cm.daccodes.interval(model, weights)
+    nearest = min(level - low, high - level) / lsb
+    if transistor == model:
+        return {"nearest": nearest, "across": None, "error": False}
+    if transistor > model and math.isfinite(high) \
+            and code_of(math.nextafter(high, math.inf), weights) == transistor:
+        across = (high - level) / lsb
+    elif transistor < model and math.isfinite(low) and code_of(low, weights) == transistor:
+        across = (level - low) / lsb
+    else:
+        across = math.inf
+    return {"nearest": nearest, "across": across, "error": across > tolerance}
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -45,25 +95,58 @@ def main():
     vdda = place["vdda"]
 
     dac = cm.calrun.simulate("dac", ROOT / "benches/dac.sp", folder, header, netlist)
-    offset = cm.calrun.simulate("offset", ROOT / "benches/offset.sp", folder, header, netlist)
-    convert = cm.calrun.simulate("convert", ROOT / "benches/convert.sp", folder, header, netlist)
+    gain_log = cm.calrun.simulate("gain", ROOT / "benches/gain.sp", folder, header, netlist)
+    offset_log = cm.calrun.simulate("offset", ROOT / "benches/offset.sp", folder, header,
+                                    netlist)
+    convert = cm.calrun.simulate("convert", ROOT / "benches/convert.sp", folder, header,
+                                 netlist)
+
+    weights = cm.weights_of(dac)
+    gain, intercept = cm.input_gain(cm.gain_readings(gain_log), weights)
+    offset = cm.figure(offset_log, "offset_mv") * 1e-3
+    band = band_lsb(cm.figure(offset_log, "band_mv") * 1e-3, weights)
+    lsb = cm.daccodes.lsb11(weights)
 
     # MODEL WITHOUT NOISE OR LAG
     # DC inputs see no lag, and the transistors' devices are silent in transient.
     params = Path(folder) / "agree.params"
-    params.write_text(cm.parameters(vdda, cm.weights_of(dac), [1e-3], 0.0,
-                                    cm.figure(offset, "offset_mv") * 1e-3, 0.0, 0.0, 0.0,
+    params.write_text(cm.parameters(vdda, gain, weights, [1e-3], 0.0, offset, 0.0, 0.0, 0.0,
                                     place["seed"]))
+    volts = dc_inputs(CASES.read_text(), vdda)
     inputs = Path(folder) / "inputs.txt"
-    inputs.write_text("".join(f"{v:.9g}\n" for v in dc_inputs(CASES.read_text(), vdda)))
+    inputs.write_text("".join(f"{v:.9g}\n" for v in volts))
     binary = cm.build(folder)
     _, codes = cm.run(binary, folder, "dc", {"params": params, "cal": 0, "nmc": PRELOAD,
                                              "mode": "dc", "inputs": inputs})
     model = [draw for draw, _ in codes]
     transistor = transistor_codes(convert)
+    if len(model) != INPUTS:
+        raise ValueError(f"the model converted {len(model)} inputs, not {INPUTS}")
 
-    for m, (a, b) in enumerate(zip(transistor, model)):
-        print(f"input {m}: transistors {a}, model {b}")
+    print(f"gain = {gain:.6g}")
+    print(f"gain_of_weights = {sum(weights[5:]) / vdda:.6g}")
+    print(f"gain_intercept_lsb = {intercept / lsb:.4g}")
+    print(f"offset_lsb = {offset / lsb:.4g}")
+    print(f"band_lsb = {band:.4g}")
+    errors = 0
+    for m, (volt, a, b) in enumerate(zip(volts, transistor, model)):
+        verdict = judge(a, b, gain * volt + offset, weights)
+        text = f"input {m}: transistors {a}, model {b}, difference {a - b:+d}, " \
+               f"nearest threshold {verdict['nearest']:.3f} LSB11"
+        if verdict["across"] is not None:
+            text += f", threshold between them {verdict['across']:.3f} LSB11"
+            text += ", model error" if verdict["error"] else ", within the trip-point tolerance"
+        errors += verdict["error"]
+        print(text)
+
+    if band > BAND_LIMIT:
+        print(f"the offset deck's decision band is {band:.3f} LSB11, wider than {BAND_LIMIT}, "
+              "so its offset cannot stand for the comparator's", file=sys.stderr)
+        return 1
+    if errors:
+        print(f"{errors} inputs differ from the model farther than {TRIP_TOLERANCE} LSB11 "
+              "from a threshold", file=sys.stderr)
+        return 1
     print(f"max_diff_lsb = {largest_difference(transistor, model)}")
     return 0
 

@@ -14,7 +14,6 @@ import thd  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 2e6
-TOP_PLATE_FARAD = 0.6e-12     # one side's top-plate capacitance, for kT/C
 MODEL_SOURCES = ["model/crucal_model.sv", "model/crucal_tb.sv", "rtl/crucal_sar.sv"]
 
 
@@ -52,16 +51,131 @@ def lag_curve(thd_db, frequency, amplitude, vdda):
     return 4 * relative / (2 * math.pi * frequency * (amplitude / vdda) ** 2)
 
 
-def sample_noise(temperature_c):
+def track_delay(times, values, frequency, periods):
+    """Delay of the record's fundamental behind sin(2 pi f t), over its last whole periods.
+
+    The track deck's sources start at zero phase at t = 0, so the phase of the held
+    input's fundamental against that sine is its lag.
+    """
+    if frequency <= 0 or periods < 1 or periods != int(periods):
+        raise ValueError("frequency must be positive and periods a whole number")
+    count = thd.POINTS_PER_PERIOD * int(periods)
+    stop = times[-1]
+    start = stop - periods / frequency
+    samples = thd.resample(times, values, start, stop, count)
+    step = (stop - start) / count
+    omega = 2 * math.pi * frequency
+    in_phase = 2 / count * sum(x * math.sin(omega * (start + n * step)) for n, x in enumerate(samples))
+    quadrature = 2 / count * sum(x * math.cos(omega * (start + n * step)) for n, x in enumerate(samples))
+    if math.hypot(in_phase, quadrature) <= 0:
+        raise ValueError("the record has no fundamental")
+    if in_phase <= 0:
+        raise ValueError("the held input is not in phase with its source")
+    return math.atan2(-quadrature, in_phase) / omega
+
+
+def linear_lag(delay, curve, amplitude, vdda):
+    """Lag at mid-scale, from the fundamental's delay less the curve's share of it.
+
+    On a sine of amplitude A the curve adds curve (A / vdda)^2 / 4 to the delay of the
+    fundamental.
+    """
+    if amplitude <= 0 or vdda <= 0:
+        raise ValueError("amplitude and supply must be positive")
+    return delay - curve * (amplitude / vdda) ** 2 / 4
+
+
+def top_plate_farad(unit_farad, weights, vdda):
+    """One side's top-plate capacitance from the 1 Cu MSB step: w5 = Cu vdda / C."""
+    if unit_farad <= 0 or vdda <= 0:
+        raise ValueError("unit capacitance and supply must be positive")
+    if weights[5] <= 0:
+        raise ValueError("the 1 Cu MSB step is not positive")
+    return unit_farad * vdda / weights[5]
+
+
+def sample_noise(temperature_c, farad):
     """Differential kT/C noise of the two top plates, volts rms."""
-    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / TOP_PLATE_FARAD)
+    if farad <= 0:
+        raise ValueError("top-plate capacitance must be positive")
+    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / farad)
+
+
+def gain_readings(text, first_pair=5, pairs=5):
+    """The gain deck's readings, one dict a frame in frame order, with each pair's sign.
+
+    The deck prints the pairs held UP and DN as masks, bit 0 for first_pair.
+    """
+    found = {}
+    for name, index, value in re.findall(
+            r"^\s*gain_(input|vcm|pattern|up|dn)(\d+)\s*=\s*(\S+)\s*$", text, flags=re.M):
+        key = (name, int(index))
+        if key in found:
+            raise ValueError(f"gain_{name}{index} printed twice")
+        found[key] = float(value)
+    frames = sorted({k for _, k in found})
+    if not frames or frames != list(range(len(frames))):
+        raise ValueError("gain frames are not numbered 0 to N")
+    readings = []
+    for k in frames:
+        missing = [n for n in ("input", "vcm", "pattern", "up", "dn") if (n, k) not in found]
+        if missing:
+            raise ValueError(f"gain frame {k} lacks {', '.join(missing)}")
+        masks = []
+        for name in ("up", "dn"):
+            mask = found[(name, k)]
+            if mask != int(mask) or not 0 <= mask < 1 << pairs:
+                raise ValueError(f"gain_{name}{k} = {mask} is not a mask of {pairs} pairs")
+            masks.append(int(mask))
+        if masks[0] & masks[1]:
+            raise ValueError(f"gain frame {k} holds a pair both UP and DN")
+        signs = {first_pair + b: ((masks[0] >> b) & 1) - ((masks[1] >> b) & 1)
+                 for b in range(pairs)}
+        readings.append({"input": found[("input", k)], "vcm": found[("vcm", k)],
+                         "pattern": found[("pattern", k)], "signs": signs})
+    return readings
+
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept."""
+    count = len(xs)
+    if count < 2 or count != len(ys):
+        raise ValueError("a line needs at least two points, as many x as y")
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise ValueError("the points share one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def input_gain(readings, weights):
+    """Residue per volt of input at the decisions, against the dac bench's weights.
+
+    With the cancelling pairs set, the top-plate difference vd is a small residue, and
+    the model's residue -vd equals gain x input less the pairs' level. The intercept is
+    what the release leaves with no input.
+    """
+    inputs = [r["input"] for r in readings]
+    stored = [sum(sign * weights[p] for p, sign in r["signs"].items()) - r["pattern"]
+              for r in readings]
+    gain, intercept = line_fit(inputs, stored)
+    if gain <= 0:
+        raise ValueError("the input gain is not positive")
+    return gain, intercept
+
+
+def vcm_gain(readings):
+    """Residue per volt of input with every plate on VCM (top plates far from VCM)."""
+    gain, _ = line_fit([r["input"] for r in readings], [-r["vcm"] for r in readings])
+    return gain
 
 
 # PARAMETERS
 
-def parameters(vdda, weights, steps, noise_rms, offset, sample_noise_rms, lag_s, lag_curve_s,
-               seed):
-    lines = [f"vdda {vdda:.9g}"]
+def parameters(vdda, gain, weights, steps, noise_rms, offset, sample_noise_rms, lag_s,
+               lag_curve_s, seed):
+    lines = [f"vdda {vdda:.9g}", f"input_gain {gain:.9g}"]
     lines += [f"w{k} {w:.9g}" for k, w in enumerate(weights)]
     lines.append(f"pump_steps {len(steps)}")
     lines += [f"pump_step{k} {s:.9g}" for k, s in enumerate(steps)]
@@ -168,4 +282,5 @@ def track_distortion(folder, text):
     periods = thd.read_setting(text, "periods")
     times, values = thd.read_record((Path(folder) / "held.txt").read_text())
     result = thd.distortion(times, values, frequency, periods)
-    return result["thd_db"], frequency, result["fund_v"]
+    return result["thd_db"], frequency, result["fund_v"], track_delay(times, values, frequency,
+                                                                      periods)

@@ -16,33 +16,40 @@ RAMP_CODES = 1024
 def block_figures(folder, header, netlist):
     """Parameters of the model from the block decks at this corner."""
     dac = cm.calrun.simulate("dac", ROOT / "benches/dac.sp", folder, header, netlist)
+    gain = cm.calrun.simulate("gain", ROOT / "benches/gain.sp", folder, header, netlist)
     pump = cm.calrun.simulate("pump", ROOT / "benches/pump.sp", folder, header, netlist)
     noise = cm.calrun.simulate("noise", ROOT / "benches/noise.sp", folder, header, netlist)
     offset = cm.calrun.simulate("offset", ROOT / "benches/offset.sp", folder, header, netlist)
     track = cm.calrun.simulate("track", ROOT / "benches/track.sp", folder, header, netlist)
-    thd_db, frequency, amplitude = cm.track_distortion(folder, track)
+    thd_db, frequency, amplitude, delay = cm.track_distortion(folder, track)
+    weights = cm.weights_of(dac)
     return {
-        "weights": cm.weights_of(dac),
+        "weights": weights,
+        "gain": cm.input_gain(cm.gain_readings(gain), weights)[0],
+        "unit_farad": cm.figure(gain, "gain_unit_ff") * 1e-15,
         "steps": cm.staircase(pump),
         "noise_rms": cm.figure(noise, "vn_uv") * 1e-6,
         "offset": cm.figure(offset, "offset_mv") * 1e-3,
         "thd_db": thd_db,
         "track_hz": frequency,
         "track_amplitude": amplitude,
+        "track_delay": delay,
     }
 
 
 def write_parameters(folder, name, blocks, place, quiet=False):
     vdda = place["vdda"]
     curve = cm.lag_curve(blocks["thd_db"], blocks["track_hz"], blocks["track_amplitude"], vdda)
+    lag = cm.linear_lag(blocks["track_delay"], curve, blocks["track_amplitude"], vdda)
+    farad = cm.top_plate_farad(blocks["unit_farad"], blocks["weights"], vdda)
+    kt_c = cm.sample_noise(place["temp"], farad)
     text = cm.parameters(
-        vdda, blocks["weights"], blocks["steps"],
+        vdda, blocks["gain"], blocks["weights"], blocks["steps"],
         0.0 if quiet else blocks["noise_rms"], blocks["offset"],
-        0.0 if quiet else cm.sample_noise(place["temp"]),
-        0.0, curve, place["seed"])
+        0.0 if quiet else kt_c, lag, curve, place["seed"])
     path = Path(folder) / f"{name}.params"
     path.write_text(text)
-    return path, curve
+    return path, {"lag": lag, "curve": curve, "farad": farad, "kt_c": kt_c}
 
 
 def main():
@@ -50,7 +57,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     place = cm.corner()
     blocks = block_figures(folder, header, netlist)
-    noisy, curve = write_parameters(folder, "model", blocks, place)
+    noisy, derived = write_parameters(folder, "model", blocks, place)
     quiet, _ = write_parameters(folder, "quiet", blocks, place, quiet=True)
     binary = cm.build(folder)
     vdda = place["vdda"]
@@ -85,7 +92,11 @@ def main():
 
     print(f"noise_uv = {blocks['noise_rms'] * 1e6:.6g}")
     print(f"offset_mv = {blocks['offset'] * 1e3:.6g}")
-    print(f"lag_curve_ps = {curve * 1e12:.6g}")
+    print(f"gain = {blocks['gain']:.6g}")
+    print(f"top_plate_ff = {derived['farad'] * 1e15:.6g}")
+    print(f"sample_noise_uv = {derived['kt_c'] * 1e6:.6g}")
+    print(f"lag_ps = {derived['lag'] * 1e12:.6g}")
+    print(f"lag_curve_ps = {derived['curve'] * 1e12:.6g}")
     print(f"code_low = {min(outputs)}")
     print(f"code_high = {max(outputs)}")
     print(f"nmc_sum = {nmc_sum:g}")

@@ -9,12 +9,11 @@ Equations
 ---------
 
 The top plates are released when RST_TOP falls, which is the sampling instant. In normal
-mode the input reaches them through the 31 Cu of MSB plates, whose weights add up to
-the input's gain. The sum differs from 31 w5 by the array's own ratio errors (0.14 % at tt
-on the extracted array), which is a whole LSB11 at the ends of the range:
+mode the input reaches them through the 31 Cu of MSB plates with the gain g
+(input_gain), which the gain bench measures against the pairs' own weights:
 
 - v_held = vin - (lag_s + lag_curve_s (vin/vdda)^2) vin_slope
-- r_stored = (w9 + w8 + w7 + w6 + w5) / vdda x v_held + sample_noise_rms x N(0, 1)
+- r_stored = g x v_held + sample_noise_rms x N(0, 1)
 
 In calibration the input gates stay off, so v_held is 0, and every pair k that UP or DN
 holds at the release adds s_k w_k to r_stored (s_k = +1 for UP, -1 for DN). Each rising
@@ -40,6 +39,8 @@ repeated name or an unparsed line stops the run with $fatal.
      - Meaning
    * - vdda
      - analog supply, V
+   * - input_gain
+     - top-plate residue per volt of differential input, from the gain bench
    * - w0 .. w9
      - top-plate differential step of each pair from VCM to UP, V, as the dac bench prints dac_w0 .. dac_w9
    * - pump_steps
@@ -55,8 +56,55 @@ repeated name or an unparsed line stops the run with $fatal.
    * - seed
      - seed of $dist_normal, so a run repeats exactly
 
-model/crucal_tt.params holds the dac bench's tt weights, a pump step of 0.35 LSB11,
-0.33 mV of comparator noise, 0.1 mV of kT/C noise and no lag.
+model/crucal_tt.params holds the dac bench's tt weights, their sum over vdda as the
+input gain, a pump step of 0.35 LSB11, 0.33 mV of comparator noise, 0.1 mV of kT/C noise
+and no lag.
+
+Parameters from the decks
+-------------------------
+
+The model and agree benches run these decks at their own corner, through the same
+netlist as the rows, and write the parameter file from them (benches/coremodel.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How
+   * - w0 .. w9
+     - dac
+     - as printed
+   * - input_gain
+     - gain
+     - slope of (sum s_k w_k - vd) against the input over four frames, where vd is the top-plate difference with the cancelling MSB pairs set
+   * - pump_step0 ..
+     - pump
+     - the 64 steps of the staircase, in order
+   * - noise_rms
+     - noise
+     - vn_uv, an estimate from .noise of the preamplifier
+   * - offset
+     - offset
+     - offset_mv, the middle of the decision band
+   * - lag_curve_s
+     - track
+     - the whole THD put into the third harmonic: 4 x 10^(THD/20) / (2 pi f (A/vdda)^2)
+   * - lag_s
+     - track
+     - delay of the held input's fundamental behind its source, less lag_curve_s (A/vdda)^2 / 4
+   * - sample_noise_rms
+     - gain, dac
+     - sqrt(2 k T / C), with one side's top-plate capacitance C = Cu vdda / w5 and Cu the unit capacitor charged through 500 ohm in the gain deck
+
+The gain bench samples four DC inputs of +28, +16, -16 and -28 MSB units (VDDA/31 each)
+through the 500 ohm sources and the input gates, releases the top plates and sets
+every plate on VCM as cycle 4 does. It then sets the MSB pairs that cancel the input and
+reads the residue 39 ns later, as the dac bench reads the weights. The gain is taken on
+that small residue, with the top plates near VCM as at a decision, because the
+comparator's gates and the junctions on the top plates are not linear over the 0.7 V
+that each plate moves with every plate on VCM. The slope with every plate on VCM and
+the intercept (what the release leaves with no input) are printed beside it.
 
 Run bench
 ---------

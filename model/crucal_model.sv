@@ -21,6 +21,7 @@ module crucal_model #(
 
   // PARAMETERS
   real vdda;
+  real input_gain;                // top-plate residue per volt of held input
   real w [10];                     // top-plate differential step of each pair, V
   int  pump_steps;
   real pump_step [MAX_PUMP_STEPS];
@@ -51,11 +52,11 @@ module crucal_model #(
     string value;
     string rest;
     real   number;
-    bit    seen_vdda, seen_noise, seen_offset, seen_sample_noise, seen_lag, seen_lag_curve, seen_seed;
+    bit    seen_vdda, seen_gain, seen_noise, seen_offset, seen_sample_noise, seen_lag, seen_lag_curve, seen_seed;
     bit    seen_w [10];
     bit    seen_step [MAX_PUMP_STEPS];
 
-    seen_vdda = 0; seen_noise = 0; seen_offset = 0; seen_sample_noise = 0;
+    seen_vdda = 0; seen_gain = 0; seen_noise = 0; seen_offset = 0; seen_sample_noise = 0;
     seen_lag = 0; seen_lag_curve = 0; seen_seed = 0;
     foreach (seen_w[k]) seen_w[k] = 0;
     foreach (seen_step[k]) seen_step[k] = 0;
@@ -84,6 +85,9 @@ module crucal_model #(
       if (name == "vdda") begin
         if (seen_vdda) $fatal(1, "crucal_model: %s: vdda given twice", file);
         vdda = number; seen_vdda = 1;
+      end else if (name == "input_gain") begin
+        if (seen_gain) $fatal(1, "crucal_model: %s: input_gain given twice", file);
+        input_gain = number; seen_gain = 1;
       end else if (name == "noise_rms") begin
         if (seen_noise) $fatal(1, "crucal_model: %s: noise_rms given twice", file);
         noise_rms = number; seen_noise = 1;
@@ -130,6 +134,7 @@ module crucal_model #(
       if (seen_step[k] != (k < pump_steps))
         $fatal(1, "crucal_model: %s: pump_step%0d %s", file, k,
                seen_step[k] ? "is beyond pump_steps" : "is missing");
+    if (!seen_gain) $fatal(1, "crucal_model: %s: no input_gain", file);
     if (!seen_noise) $fatal(1, "crucal_model: %s: no noise_rms", file);
     if (!seen_offset) $fatal(1, "crucal_model: %s: no offset", file);
     if (!seen_sample_noise) $fatal(1, "crucal_model: %s: no sample_noise_rms", file);
@@ -137,6 +142,7 @@ module crucal_model #(
     if (!seen_lag_curve) $fatal(1, "crucal_model: %s: no lag_curve_s", file);
     if (!seen_seed) $fatal(1, "crucal_model: %s: no seed", file);
     if (vdda <= 0.0) $fatal(1, "crucal_model: %s: vdda must be positive", file);
+    if (input_gain <= 0.0) $fatal(1, "crucal_model: %s: input_gain must be positive", file);
   endtask
 
   initial begin
@@ -167,11 +173,12 @@ module crucal_model #(
 
   // TOP-PLATE RELEASE
   // In normal mode the input reaches the top plates through the 31 Cu of MSB
-  // plates, so its gain is the sum of their weights over the reference span. In calibration the input gates stay off, and every pair held off
+  // plates, with the gain that the gain bench measures against the pairs' own
+  // steps. In calibration the input gates stay off, and every pair held off
   // VCM at the release stores its step, which comes back once it returns.
   always @(negedge rst_top) begin
     v_held = cal_en ? 0.0 : vin - lag(vin) * vin_slope;
-    r_stored = (w[9] + w[8] + w[7] + w[6] + w[5]) / vdda * v_held + sample_noise_rms * gaussian();
+    r_stored = input_gain * v_held + sample_noise_rms * gaussian();
     if (cal_en)
       r_stored += dac_level(up, dn);
     pulses = 0;

@@ -89,19 +89,116 @@ def test_lag_curve_reproduces_the_third_harmonic():
 
 
 def test_sample_noise_at_room_temperature():
-    assert cm.sample_noise(27.0) == pytest.approx(117.6e-6, rel=0.01)
-    assert cm.sample_noise(85.0) > cm.sample_noise(-40.0)
+    assert cm.sample_noise(27.0, 0.6e-12) == pytest.approx(117.6e-6, rel=0.01)
+    assert cm.sample_noise(27.0, 2.4e-12) == pytest.approx(58.8e-6, rel=0.01)
+    assert cm.sample_noise(85.0, 0.6e-12) > cm.sample_noise(-40.0, 0.6e-12)
+    with pytest.raises(ValueError):
+        cm.sample_noise(27.0, 0.0)
+
+
+def test_top_plate_from_the_one_unit_step():
+    weights = [0.0] * 5 + [0.05, 0.1, 0.2, 0.4, 0.8]
+    assert cm.top_plate_farad(20e-15, weights, 1.8) == pytest.approx(0.72e-12)
+    assert cm.top_plate_farad(20e-15, weights, 0.9) == pytest.approx(0.36e-12)
+    with pytest.raises(ValueError):
+        cm.top_plate_farad(20e-15, [0.0] * 10, 1.8)
+    with pytest.raises(ValueError):
+        cm.top_plate_farad(-20e-15, weights, 1.8)
+
+
+def delayed_sine(delay, frequency=1e6, amplitude=1.5, periods=2, points=4000):
+    stop = 3 / frequency
+    times = [stop * n / (points - 1) for n in range(points)]
+    values = [amplitude * math.sin(2 * math.pi * frequency * (t - delay)) for t in times]
+    return times, values
+
+
+def test_track_delay_reads_a_known_lag_of_either_sign():
+    for delay in (80e-12, -80e-12, 1.5e-9):
+        times, values = delayed_sine(delay)
+        assert cm.track_delay(times, values, 1e6, 2) == pytest.approx(delay, rel=0.02, abs=2e-12)
+
+
+def test_track_delay_refuses_an_inverted_record_and_bad_periods():
+    times, values = delayed_sine(80e-12)
+    with pytest.raises(ValueError):
+        cm.track_delay(times, [-v for v in values], 1e6, 2)
+    with pytest.raises(ValueError):
+        cm.track_delay(times, values, 1e6, 1.5)
+    with pytest.raises(ValueError):
+        cm.track_delay(times, values, 1e6, 4)
+
+
+def test_linear_lag_removes_the_curve_share():
+    assert cm.linear_lag(100e-12, 40e-12, 1.8, 1.8) == pytest.approx(90e-12)
+    assert cm.linear_lag(100e-12, 40e-12, 0.9, 1.8) == pytest.approx(97.5e-12)
+    with pytest.raises(ValueError):
+        cm.linear_lag(100e-12, 40e-12, 0.0, 1.8)
+
+
+# GAIN BENCH
+
+WEIGHTS = [0.00175, 0.0035, 0.007, 0.014, 0.028, 0.05, 0.1, 0.2, 0.4, 0.8]
+
+
+def gain_log(gain, frames, intercept=0.0, extra=""):
+    """A gain deck printout for frames of (input, up mask, dn mask)."""
+    lines = []
+    for k, (volts, up, dn) in enumerate(frames):
+        level = sum(WEIGHTS[5 + b] * (((up >> b) & 1) - ((dn >> b) & 1)) for b in range(5))
+        lines += [f"gain_input{k} = {volts}", f"gain_vcm{k} = {-(gain * volts + intercept)}",
+                  f"gain_pattern{k} = {level - gain * volts - intercept}",
+                  f"gain_up{k} = {up}", f"gain_dn{k} = {dn}"]
+    return "\n".join(lines) + "\n" + extra
+
+
+FRAMES = [(1.626, 28, 0), (0.929, 16, 0), (-0.929, 0, 16), (-1.626, 0, 28)]
+
+
+def test_input_gain_known_answer():
+    readings = cm.gain_readings(gain_log(0.8775, FRAMES, intercept=20e-6))
+    assert readings[0]["signs"] == {5: 0, 6: 0, 7: 1, 8: 1, 9: 1}
+    assert readings[3]["signs"][9] == -1
+    gain, intercept = cm.input_gain(readings, WEIGHTS)
+    assert gain == pytest.approx(0.8775, rel=1e-9)
+    assert intercept == pytest.approx(20e-6, abs=1e-12)
+    assert cm.vcm_gain(readings) == pytest.approx(0.8775, rel=1e-9)
+
+
+def test_input_gain_sees_a_residue_of_either_sign():
+    low = cm.input_gain(cm.gain_readings(gain_log(0.877, FRAMES)), WEIGHTS)[0]
+    high = cm.input_gain(cm.gain_readings(gain_log(0.879, FRAMES)), WEIGHTS)[0]
+    assert low == pytest.approx(0.877) and high == pytest.approx(0.879)
+
+
+def test_gain_readings_refuse_missing_repeated_or_garbled_lines():
+    text = gain_log(0.8775, FRAMES)
+    for bad in (text.replace("gain_pattern2 = ", "gain_pattern2 : "),
+                text + "gain_input1 = 0.9\n",
+                text.replace("gain_up0 = 28", "gain_up0 = 28.5"),
+                text.replace("gain_up0 = 28", "gain_up0 = 32"),
+                text.replace("gain_dn0 = 0", "gain_dn0 = 4"),
+                text.replace("gain_input0", "gain_input7"),
+                ""):
+        with pytest.raises(ValueError):
+            cm.gain_readings(bad)
+
+
+def test_gain_needs_two_inputs():
+    with pytest.raises(ValueError):
+        cm.input_gain(cm.gain_readings(gain_log(0.8775, FRAMES[:1])), WEIGHTS)
 
 
 # PARAMETER FILE AND CODES
 
 def test_parameter_file_lists_every_name_once():
-    text = cm.parameters(1.8, [0.1 * k for k in range(10)], [1e-4, 2e-4], 3e-4, -1e-3,
-                         1e-4, 0.0, 2e-12, 7)
+    text = cm.parameters(1.8, 0.8775, [0.1 * k for k in range(10)], [1e-4, 2e-4], 3e-4, -1e-3,
+                         1e-4, 5e-11, 2e-12, 7)
     names = [line.split()[0] for line in text.splitlines()]
     assert len(names) == len(set(names))
-    assert names[:12] == ["vdda"] + [f"w{k}" for k in range(10)] + ["pump_steps"]
+    assert names[:13] == ["vdda", "input_gain"] + [f"w{k}" for k in range(10)] + ["pump_steps"]
     assert "pump_step1 0.0002" in text and "offset -0.001" in text and "seed 7" in text
+    assert "input_gain 0.8775" in text and "lag_s 5e-11" in text
 
 
 def test_codes_file_reads_pairs_and_refuses_garbage():
