@@ -88,6 +88,32 @@ def judge(transistor, model, level, weights, tolerance=TRIP_TOLERANCE):
     return {"nearest": nearest, "across": across, "error": across > tolerance}
 
 
+def report(volts, transistor, model, gain, offset, band, weights):
+    """One line for each input, and the reasons the comparison fails (none if it holds)."""
+    if not len(volts) == len(transistor) == len(model):
+        raise ValueError(f"{len(volts)} inputs, {len(transistor)} transistor codes and "
+                         f"{len(model)} model codes")
+    lines = []
+    errors = 0
+    for m, (volt, a, b) in enumerate(zip(volts, transistor, model)):
+        verdict = judge(a, b, gain * volt + offset, weights)
+        text = f"input {m}: transistors {a}, model {b}, difference {a - b:+d}, " \
+               f"nearest threshold {verdict['nearest']:.3f} LSB11"
+        if verdict["across"] is not None:
+            text += f", threshold between them {verdict['across']:.3f} LSB11"
+            text += ", model error" if verdict["error"] else ", within the trip-point tolerance"
+        errors += verdict["error"]
+        lines.append(text)
+    reasons = []
+    if band > BAND_LIMIT:
+        reasons.append(f"the offset deck's decision band is {band:.3f} LSB11, wider than "
+                       f"{BAND_LIMIT}, so its offset cannot stand for the comparator's")
+    if errors:
+        reasons.append(f"{errors} of {len(lines)} inputs differ from the model farther than "
+                       f"{TRIP_TOLERANCE} LSB11 from the threshold between the two codes")
+    return lines, reasons
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -123,29 +149,17 @@ def main():
     if len(model) != INPUTS:
         raise ValueError(f"the model converted {len(model)} inputs, not {INPUTS}")
 
+    lines, reasons = report(volts, transistor, model, gain, offset, band, weights)
+    # Reasons first, so that the first line of a failed run says why
+    for reason in reasons:
+        print(reason)
     print(f"gain = {gain:.6g}")
     print(f"gain_of_weights = {sum(weights[5:]) / vdda:.6g}")
     print(f"gain_intercept_lsb = {intercept / lsb:.4g}")
     print(f"offset_lsb = {offset / lsb:.4g}")
     print(f"band_lsb = {band:.4g}")
-    errors = 0
-    for m, (volt, a, b) in enumerate(zip(volts, transistor, model)):
-        verdict = judge(a, b, gain * volt + offset, weights)
-        text = f"input {m}: transistors {a}, model {b}, difference {a - b:+d}, " \
-               f"nearest threshold {verdict['nearest']:.3f} LSB11"
-        if verdict["across"] is not None:
-            text += f", threshold between them {verdict['across']:.3f} LSB11"
-            text += ", model error" if verdict["error"] else ", within the trip-point tolerance"
-        errors += verdict["error"]
-        print(text)
-
-    if band > BAND_LIMIT:
-        print(f"the offset deck's decision band is {band:.3f} LSB11, wider than {BAND_LIMIT}, "
-              "so its offset cannot stand for the comparator's", file=sys.stderr)
-        return 1
-    if errors:
-        print(f"{errors} inputs differ from the model farther than {TRIP_TOLERANCE} LSB11 "
-              "from a threshold", file=sys.stderr)
+    print("\n".join(lines))
+    if reasons:
         return 1
     print(f"max_diff_lsb = {largest_difference(transistor, model)}")
     return 0

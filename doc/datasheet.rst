@@ -383,9 +383,12 @@ scripts/datasheet_plots.py.
 What the model leaves out
 -------------------------
 
-The model takes the DAC's weights, the pump's staircase, the comparator's noise and
-offset and the input gates' lag from block decks at its corner (doc/model.rst). It
-leaves out:
+The model takes the DAC's weights, the input gain, the pump's staircase, the
+comparator's noise and offset, the input gates' lag (from the phase and the THD of the
+track deck) and the kT/C noise (from the top-plate capacitance that the 1 Cu step and
+the kit's unit capacitor imply) from block decks at its corner (doc/model.rst). The unit
+capacitor is the kit's device alone, without the extracted array's wiring, and the
+top plate's parasitics enter through the 1 Cu step, which they attenuate. It leaves out:
 
 - the DAC's settling residue at each decision, which the dacsettle bench holds under
   0.25 LSB11 in transistors;

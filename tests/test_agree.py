@@ -88,3 +88,43 @@ def test_gap_at_mid_scale_counts_as_one_threshold():
 def test_a_code_outside_its_own_range_fails():
     with pytest.raises(ValueError):
         agree.judge(1300, 1300, inside(1310, 0.5), WEIGHTS)
+
+
+# REPORT
+
+def levels_in(codes, fraction):
+    return [inside(code, fraction) for code in codes]
+
+
+def test_report_passes_equal_codes_and_a_narrow_band():
+    codes = [700, 1100, 1300]
+    lines, reasons = agree.report(levels_in(codes, 0.5), codes, codes, 1.0, 0.0, 0.2, WEIGHTS)
+    assert len(lines) == 3 and reasons == []
+    assert "difference +0" in lines[1]
+
+
+def test_report_fails_on_a_wide_band_alone():
+    codes = [700, 1100]
+    _, reasons = agree.report(levels_in(codes, 0.5), codes, codes, 1.0, 0.0, 0.31, WEIGHTS)
+    assert len(reasons) == 1 and "band" in reasons[0]
+
+
+def test_report_fails_on_a_model_error_in_either_direction():
+    code = 1300
+    low, high = daccodes.interval(code, WEIGHTS)
+    above = agree.code_of(math.nextafter(high, math.inf), WEIGHTS)
+    below = agree.code_of(low, WEIGHTS)
+    level = [low + 0.5 * (high - low)]
+    for transistor in (above, below):
+        lines, reasons = agree.report(level, [transistor], [code], 1.0, 0.0, 0.0, WEIGHTS)
+        assert "model error" in lines[0] and len(reasons) == 1
+    # The comparator input is gain x input + offset
+    near = [(high - 0.05 * LSB - 2e-3) / 2]
+    lines, reasons = agree.report(near, [above], [code], 2.0, 2e-3, 0.0, WEIGHTS)
+    assert "within the trip-point tolerance" in lines[0] and reasons == []
+    assert "difference +" in lines[0]
+
+
+def test_report_needs_as_many_codes_as_inputs():
+    with pytest.raises(ValueError):
+        agree.report([0.1, 0.2], [1100], [1100], 1.0, 0.0, 0.0, WEIGHTS)

@@ -88,12 +88,18 @@ cal-mismatch` run the DAC, pump and calibration rows with more samples outside C
 (doc/mismatch.rst, doc/cal-mismatch.rst).
 
 - The real-number model (model/crucal_model.sv, doc/model.rst) stands in for the analog
-  core around the unchanged crucal_sar. The model bench runs the dac, pump, noise,
-  offset and track decks at its corner, writes the model's parameters from them, runs a
-  full calibration from reset and a coherent sine of 4096 points near fs/2 at -1 dBFS,
-  and counts missing codes on a ramp over exactly +/-full scale.
+  core around the unchanged crucal_sar. The model bench runs the dac, gain, pump, noise,
+  offset and track decks at its corner, writes the model's parameters from them (the
+  input gain and the kT/C noise from the gain deck, the input gates' lag from the track
+  deck's phase and THD), runs a full calibration from reset and a coherent sine of 4096
+  points near fs/2 at -1 dBFS, and counts missing codes on a ramp over exactly
+  +/-full scale.
 - The agree bench converts the 16 DC inputs of tests/cases/ in transistors (the convert
-  deck) and in the model with that corner's weights and offset, and compares DRAW.
+  deck) and in the model with that corner's weights, input gain and offset, and
+  compares DRAW. It prints each input's signed difference and its distance to the
+  model's thresholds, and it fails without a figure when the offset deck's decision
+  band is wider than 0.3 LSB11 or when an input differs farther than 0.1 LSB11 (the
+  trip point's tolerance) from the threshold between the two codes.
 - The logic bench (model/logic_tb.sv) checks the staircase deltas, CAL_REQ in every
   cycle, RST_N in every calibration state, offsets of +/-10 mV, the overrun to
   CAL_FAIL, VALID while busy and inputs beyond full scale. The Icarus reset test counts
@@ -210,7 +216,7 @@ plots, come from PyPI.
 | `rtl/` | `crucal_sar.sv`, the sequencer and detection engine; `crucal_cosim.sv`, its wrapper for d_cosim |
 | `model/` | `crucal_model.sv`, the real-number analog core; `crucal_tb.sv`, its run bench; `logic_tb.sv` and `reset_tb.sv`, run by `logic.sh`; `crucal_tt.params`, the tt parameters of the logic bench |
 | `flow/` | `config.mk`, `constraint.sdc` and `run.py` for the stock OpenROAD flow |
-| `benches/` | ngspice decks, `harness.sp` (supplies, bond wires, VCM, input impedance), `sar.sp` (clock and logic), `converter.sp` and `preload.sp` (the whole converter), `model.py` and `agree.py` (the command benches of the model), generators and measurement scripts |
+| `benches/` | ngspice decks, `harness.sp` (supplies, bond wires, VCM, input impedance), `sar.sp` (clock and logic), `converter.sp` and `preload.sp` (the whole converter), `model.py` and `agree.py` (the command benches of the model) with `gain.sp` (the input gain and the unit capacitor for the model), generators and measurement scripts |
 | `scripts/` | the README results table, the mismatch runs, the datasheet's plots and the run times |
 | `tests/` | tests of the measurement scripts and generators; `tests/cases/` holds the convert bench's inputs, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
