@@ -1,0 +1,40 @@
+Model agreement rested on a numerical offset
+============================================
+
+The agree bench used to hand the model the offset that the offset deck reads and to
+take the input gain from the sum of the MSB weights, and it passed whenever no code
+differed by more than 1. At tt the offset deck reads +1.417 mV (0.888 LSB11) with a
+decision band of 0.706 mV (0.442 LSB11). With that offset the model read one code above
+the transistors on 10 of the 16 inputs (agree bench at tt by ``signoff sim``, extracted
+array, schematic elsewhere, commit 26925e6). Eight of the ten lie 0.13 to 0.70 LSB11
+from the threshold between the two codes, so the model was wrong on them and the row
+was met only because one code is its limit.
+
+Cause
+  The offset deck's decisions follow the time step: under Gear, trtol 10 and a 1 ns
+  largest step the comparator decides in a long transient without time points forced
+  across its regeneration, and its offset is the step control's. The input gain was not
+  the cause here. The gain deck reads 0.878308 at tt against 0.878318 for the MSB
+  weights' sum over VDDA, 0.001 % apart, and 0.878240 with every plate on VCM, where
+  each top plate sits 0.7 V from VCM.
+
+Fix
+  - The model's input gain comes from the gain deck at the corner (doc/model.rst).
+  - The agree bench converts the offset deck's band into LSB11 and fails without a
+    figure when it is wider than 0.3 LSB11.
+  - Each input's signed difference and its distance to the model's thresholds are
+    printed. A differing input is allowed only within 0.1 LSB11 (the trip point's
+    tolerance) of the threshold between the model's code and the transistors' code.
+
+Checked
+  The same tt logs replayed with the model's offset set to 0, with no new simulation:
+  two inputs differ, x = -542 and x = -300, both one code higher in transistors, at
+  0.100 and 0.029 LSB11 from their thresholds, so the bench would pass with
+  max_diff_lsb 1. The first lies on the tolerance itself.
+
+Not fixed
+  The agree bench fails at tt until the offset deck's band is narrower than
+  0.3 LSB11, which needs time points forced across each decision in the decks.
+  The gain deck costs 37 CPU-seconds at tt, the agree run at tt took 16.1
+  CPU-minutes and the model run 5.1 (``/usr/bin/time``, both at once on a shared
+  machine).
