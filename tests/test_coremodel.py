@@ -127,6 +127,8 @@ def test_track_delay_refuses_an_inverted_record_and_bad_periods():
         cm.track_delay(times, values, 1e6, 1.5)
     with pytest.raises(ValueError):
         cm.track_delay(times, values, 1e6, 4)
+    with pytest.raises(ValueError):
+        cm.track_delay(times, [0.3] * len(times), 1e6, 2)
 
 
 def test_linear_lag_removes_the_curve_share():
