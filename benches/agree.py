@@ -128,7 +128,8 @@ def main():
                                  netlist)
 
     weights = cm.weights_of(dac)
-    gain, intercept = cm.input_gain(cm.gain_readings(gain_log), weights)
+    readings = cm.gain_readings(gain_log)
+    gain, intercept = cm.input_gain(readings, weights)
     offset = cm.figure(offset_log, "offset_mv") * 1e-3
     band = band_lsb(cm.figure(offset_log, "band_mv") * 1e-3, weights)
     lsb = cm.daccodes.lsb11(weights)
@@ -155,6 +156,7 @@ def main():
         print(reason)
     print(f"gain = {gain:.6g}")
     print(f"gain_of_weights = {sum(weights[5:]) / vdda:.6g}")
+    print(f"gain_at_vcm = {cm.vcm_gain(readings):.6g}")
     print(f"gain_intercept_lsb = {intercept / lsb:.4g}")
     print(f"offset_lsb = {offset / lsb:.4g}")
     print(f"band_lsb = {band:.4g}")

@@ -103,8 +103,10 @@ every plate on VCM as cycle 4 does. It then sets the MSB pairs that cancel the i
 reads the residue 39 ns later, as the dac bench reads the weights. The gain is taken on
 that small residue, with the top plates near VCM as at a decision, because the
 comparator's gates and the junctions on the top plates are not linear over the 0.7 V
-that each plate moves with every plate on VCM. The slope with every plate on VCM and
-the intercept (what the release leaves with no input) are printed beside it.
+that each plate moves with every plate on VCM. The agree bench prints the gain beside
+the MSB weights' sum over vdda, the slope with every plate on VCM and the intercept
+(what the release leaves with no input, in LSB11). At tt they read 0.878308, 0.878318,
+0.878241 and 0.008 LSB11 (agree bench by ``signoff sim``, extracted array).
 
 Run bench
 ---------

@@ -15,7 +15,7 @@ Cause
   largest step the comparator decides in a long transient without time points forced
   across its regeneration, and its offset is the step control's. The input gain was not
   the cause here. The gain deck reads 0.878308 at tt against 0.878318 for the MSB
-  weights' sum over VDDA, 0.001 % apart, and 0.878240 with every plate on VCM, where
+  weights' sum over VDDA, 0.001 % apart, and 0.878241 with every plate on VCM, where
   each top plate sits 0.7 V from VCM.
 
 Fix
