@@ -282,69 +282,140 @@ module crucal_sar #(
 
   assign publish = (phase == 4'd15) && (mode == MODE_NORMAL) && (mode_next == MODE_NORMAL);
 
-  // RISING-EDGE REGISTERS
+  // CLOCK GATES
+  // Only the sequencer, the request synchroniser and VALID see every clock edge.
+  // The engine's registers move only at a detection step of a calibration, at the
+  // step that takes a request, on a request edge (which clears CAL_DONE and
+  // CAL_FAIL) and on NMC_LOAD. Each UP/DN pair and its bit decision move in their
+  // own cycle and at the clears of cycles 3 and 14; the low five pairs also take
+  // the start word in cycle 15.
+  logic       engine_enable;
+  logic [9:0] position_enable;
+  logic       engine_clk;
+  logic       result_clk;
+  wire  [9:0] position_clk;
+
+  assign engine_enable = ((phase == 4'd15) && (mode != MODE_NORMAL || request))
+                         || nmc_load || request_edge;
+
+  always_comb
+    for (int k = 0; k < 10; k++)
+      position_enable[k] = (phase == 4'(13 - k)) || (phase == 4'd3) || (phase == 4'd14)
+                           || (k < 5 && phase == 4'd15);
+
+  crucal_clock_gate engine_gate (.clk, .enable (engine_enable), .gated_clk (engine_clk));
+  crucal_clock_gate result_gate (.clk, .enable (publish), .gated_clk (result_clk));
+
+  // FREE-RUNNING REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase           <= 4'd0;
       mode            <= MODE_NORMAL;
-      bits            <= '0;
-      up              <= '0;
-      dn              <= '0;
       smp             <= 1'b1;
       pump            <= 1'b0;
       cmp_enable      <= 1'b0;
       request_sync    <= '0;
       request_pending <= 1'b0;
-      start_word      <= START_RESET;
-      reset_tries     <= '0;
-      previous_code   <= '0;
-      running_sum     <= '0;
-      count_length    <= '0;
-      stair_length    <= '0;
-      count_total     <= '0;
-      last_count      <= '0;
-      last_span       <= '0;
-      nmc_sum         <= NMC_RESET;
-      cal_busy        <= 1'b0;
-      cal_done        <= 1'b0;
-      cal_fail        <= 1'b0;
-      cal_en          <= 1'b0;
-      draw            <= '0;
-      dout            <= '0;
       valid           <= 1'b0;
     end else begin
       phase           <= phase_next;
       mode            <= mode_next;
-      bits            <= bits_next;
-      up              <= up_next;
-      dn              <= dn_next;
       smp             <= (mode_next == MODE_NORMAL) && (phase_next <= 4'd3);
       pump            <= (mode_next == MODE_STAIR) && (phase_next == 4'd1);
       cmp_enable      <= (phase_next >= 4'd4) && (phase_next <= 4'd14);
       request_sync    <= {request_sync[1:0], cal_req};
       request_pending <= request_pending_next;
-      start_word      <= start_word_next;
-      reset_tries     <= reset_tries_next;
-      previous_code   <= previous_code_next;
-      running_sum     <= running_sum_next;
-      count_length    <= count_length_next;
-      stair_length    <= stair_length_next;
-      count_total     <= count_total_next;
-      last_count      <= last_count_next;
-      last_span       <= last_span_next;
-      nmc_sum         <= nmc_sum_next;
-      cal_busy        <= cal_busy_next;
-      cal_done        <= cal_done_next;
-      cal_fail        <= cal_fail_next;
-      cal_en          <= cal_en_next;
-
-      valid <= publish;
-      if (publish) begin
-        draw <= bits;
-        dout <= dout_next;
-      end
+      valid           <= publish;
     end
   end
+
+  // ENGINE REGISTERS
+  always_ff @(posedge engine_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_word    <= START_RESET;
+      reset_tries   <= '0;
+      previous_code <= '0;
+      running_sum   <= '0;
+      count_length  <= '0;
+      stair_length  <= '0;
+      count_total   <= '0;
+      last_count    <= '0;
+      last_span     <= '0;
+      nmc_sum       <= NMC_RESET;
+      cal_busy      <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_en        <= 1'b0;
+    end else begin
+      start_word    <= start_word_next;
+      reset_tries   <= reset_tries_next;
+      previous_code <= previous_code_next;
+      running_sum   <= running_sum_next;
+      count_length  <= count_length_next;
+      stair_length  <= stair_length_next;
+      count_total   <= count_total_next;
+      last_count    <= last_count_next;
+      last_span     <= last_span_next;
+      nmc_sum       <= nmc_sum_next;
+      cal_busy      <= cal_busy_next;
+      cal_done      <= cal_done_next;
+      cal_fail      <= cal_fail_next;
+      cal_en        <= cal_en_next;
+    end
+  end
+
+  // RESULT REGISTERS
+  always_ff @(posedge result_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      draw <= '0;
+      dout <= '0;
+    end else begin
+      draw <= bits;
+      dout <= dout_next;
+    end
+  end
+
+  // POSITION REGISTERS
+  // Pair k and bit k + 1 share a gate, and bit 0 joins pair 0.
+  wire [9:0]  up_q;
+  wire [9:0]  dn_q;
+  wire [10:0] bits_q;
+
+  for (genvar k = 0; k < 10; k++) begin : position
+    logic up_bit;
+    logic dn_bit;
+    logic decision;
+
+    crucal_clock_gate gate (.clk, .enable (position_enable[k]), .gated_clk (position_clk[k]));
+
+    always_ff @(posedge position_clk[k] or negedge rst_n)
+      if (!rst_n) begin
+        up_bit   <= 1'b0;
+        dn_bit   <= 1'b0;
+        decision <= 1'b0;
+      end else begin
+        up_bit   <= up_next[k];
+        dn_bit   <= dn_next[k];
+        decision <= bits_next[k + 1];
+      end
+
+    assign up_q[k]       = up_bit;
+    assign dn_q[k]       = dn_bit;
+    assign bits_q[k + 1] = decision;
+  end
+
+  logic last_decision;
+
+  always_ff @(posedge position_clk[0] or negedge rst_n)
+    if (!rst_n)
+      last_decision <= 1'b0;
+    else
+      last_decision <= bits_next[0];
+
+  assign bits_q[0] = last_decision;
+  assign bits      = bits_q;
+  assign up        = up_q;
+  assign dn        = dn_q;
 
   // FALLING-EDGE REGISTERS
   // The top-plate reset moves on the falling edge so that its release, the
@@ -361,5 +432,28 @@ module crucal_sar #(
 
   // Glitch-free because cmp_enable only changes while clk is high.
   assign cmp_clk = ~clk & cmp_enable;
+
+endmodule
+
+// CLOCK GATE
+// A latch that is open while the clock is low, and an AND. Synthesis takes the kit's
+// clock-gating cell, which is the same circuit.
+module crucal_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK (clk), .GATE (enable), .GCLK (gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
