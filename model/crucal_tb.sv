@@ -184,14 +184,36 @@ module crucal_tb;
       cal_conversions++;
 
   // WAVEFORM
-  // With +vcd=FILE the logic's nets are dumped, for the flow's power estimate.
+  // With +vcd=FILE the nets of the logic's own level are dumped, for the flow's power
+  // estimate. On the gate-level netlist that level holds every net between cells.
   string vcd_file = "";
 
   initial
     if ($value$plusargs("vcd=%s", vcd_file)) begin
       $dumpfile(vcd_file);
-      $dumpvars(0, sar);
+      $dumpvars(1, sar);
     end
+
+  // OUTPUT RECORD
+  // With +outputs=FILE every output of the logic is written 10 ns after each clock
+  // edge, so that the RTL and the gate-level netlist can be compared line by line.
+  string outputs_file = "";
+  int outputs_fd = 0;
+
+  initial
+    if ($value$plusargs("outputs=%s", outputs_file)) begin
+      outputs_fd = $fopen(outputs_file, "w");
+      if (outputs_fd == 0)
+        $fatal(1, "crucal_tb: cannot write '%s'", outputs_file);
+    end
+
+  always @(clk) begin
+    #10;
+    if (outputs_fd != 0)
+      $fdisplay(outputs_fd, "%0t %b%b%b%b%b %h %h %h %h %b%b%b%b %h %h %h %h", $realtime, smp, rst_top,
+                cal_en, pump, cmp_clk, up, dn, dout, draw, valid, cal_busy, cal_done, cal_fail, nmc_sum,
+                last_count, count_total, last_span);
+  end
 
   // CALIBRATION TRACE
   // With +trace=FILE, one line a calibration conversion at its detection step:
@@ -199,9 +221,12 @@ module crucal_tb;
   string trace_file = "";
   int trace_fd = 0;
 
+  // The gate-level netlist has no named state, so it runs without the trace.
+`ifndef GATE_LEVEL
   always @(posedge clk)
     if (trace_fd != 0 && cal_busy && sar.phase == 4'd15)
       $fdisplay(trace_fd, "%0d %0d %0d %0d", cal_conversions, sar.mode, sar.bits, sar.count_total);
+`endif
 
   // SEQUENCE
   initial begin
@@ -266,6 +291,9 @@ module crucal_tb;
 
     if (out_fd != 0)
       $fclose(out_fd);
+    if (outputs_fd != 0)
+      $fclose(outputs_fd);
+    outputs_fd = 0;
     $display("conversions = %0d", recorded);
     $finish;
   end

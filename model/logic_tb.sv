@@ -159,12 +159,19 @@ module logic_tb;
   endfunction
 
   // Every code published under the scripted comparator must be the code
-  // that it was given, corrected with the NMC_SUM in force.
+  // that it was given, corrected with the NMC_SUM in force at the publishing
+  // edge. An NMC_LOAD at that same edge only acts from the next conversion.
+  logic [7:0] published_nmc;
+
+  always @(posedge clk)
+    if (cycles % CYCLES == CYCLES - 1)
+      published_nmc = nmc_sum;
+
   always @(negedge clk)
     if (rst_n && !use_model && valid && cycles % CYCLES == 0 && conversion_now() >= 1) begin
       int conversion;
       conversion = conversion_now() - 1;
-      check(draw == given_code[conversion] && dout == expected_dout(draw, nmc_sum),
+      check(draw == given_code[conversion] && dout == expected_dout(draw, published_nmc),
             $sformatf("conversion %0d published DRAW %0d DOUT %0d, given %0d", conversion, draw, dout,
                       given_code[conversion]));
     end
@@ -179,6 +186,33 @@ module logic_tb;
         busy_cycles++;
       if (valid && cal_busy)
         busy_violations++;
+    end
+
+  // CLOCK GATE ENABLES
+  // At every rising edge a register behind a closed gate must have been
+  // meant to hold its value, so a missing enable fails here even where no
+  // output shows it.
+  int gate_edges = 0;
+  int gate_misses = 0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1) begin
+      gate_edges++;
+      if (!sar.engine_enable
+          && {sar.start_word_next, sar.reset_tries_next, sar.previous_code_next, sar.running_sum_next,
+              sar.count_length_next, sar.stair_length_next, sar.count_total_next, sar.last_count_next,
+              sar.last_span_next, sar.nmc_sum_next, sar.cal_busy_next, sar.cal_done_next,
+              sar.cal_fail_next, sar.cal_en_next}
+          !== {sar.start_word, sar.reset_tries, sar.previous_code, sar.running_sum, sar.count_length,
+               sar.stair_length, sar.count_total, sar.last_count, sar.last_span, sar.nmc_sum,
+               sar.cal_busy, sar.cal_done, sar.cal_fail, sar.cal_en})
+        gate_misses++;
+      for (int k = 0; k < 10; k++)
+        if (!sar.position_enable[k]
+            && {sar.up_next[k], sar.dn_next[k], sar.bits_next[k + 1]} !== {up[k], dn[k], sar.bits[k + 1]})
+          gate_misses++;
+      if (!sar.position_enable[0] && sar.bits_next[0] !== sar.bits[0])
+        gate_misses++;
     end
 
   // BENCH ACTIONS
@@ -214,11 +248,15 @@ module logic_tb;
   endtask
 
   // Raises CAL_REQ now and returns the conversion whose detection step took it.
+  // A request that is never taken fails after three conversions.
   task automatic request_cal(output int taken);
+    int limit;
+    limit = cycles + 3 * CYCLES;
     cal_req = 1'b1;
-    while (!cal_busy)
+    while (!cal_busy && cycles < limit)
       @(negedge clk);
     cal_req = 1'b0;
+    check(cal_busy, "CAL_REQ not taken within three conversions");
     taken = conversion_now() - 1;
   endtask
 
@@ -566,6 +604,134 @@ module logic_tb;
     end_case($sformatf("DOUT %0d and %0d at +/-FS and at +/-1.1 VDDA", outs[0], outs[1]));
   endtask
 
+  // TWO CALIBRATIONS WITHOUT RST_N (scripted)
+  // The second calibration must clear the first one's counts at the step
+  // that takes its request and latch eight new counts, here of 4 each.
+  localparam int SECOND_DELTA = 5;
+
+  task automatic case_two_calibrations();
+    int taken;
+    int conversions;
+    int first_sum;
+
+    begin_case("two_calibrations");
+    restart(0);
+    @(negedge clk);
+    request_cal(taken);
+    wait_cal_end(100, conversions);
+    first_sum = nmc_sum;
+    check(cal_done && nmc_sum == 8 * (GAP_DELTA - 1) && count_total == 8,
+          $sformatf("first: done %0d nmc_sum %0d count_total %0d", cal_done, nmc_sum, count_total));
+
+    wait_cycle(at(conversion_now() + 2, 0));
+    stair_default_delta = SECOND_DELTA;
+    request_cal(taken);
+    check(cal_en && !cal_done && count_total == 0 && last_count == 0,
+          $sformatf("second started with done %0d count_total %0d last_count %0d", cal_done, count_total,
+                    last_count));
+    wait_cal_end(100, conversions);
+    check(cal_done && !cal_fail && count_total == 8 && nmc_sum == 8 * (SECOND_DELTA - 1),
+          $sformatf("second: done %0d fail %0d nmc_sum %0d count_total %0d", cal_done, cal_fail, nmc_sum,
+                    count_total));
+    check(conversion_now() == taken + 17, $sformatf("second ended after conversion %0d, expected %0d",
+                                                    conversion_now() - 1, taken + 16));
+    wait_cycle(at(taken + 18, 0));
+    check(valid, "first conversion after the second calibration not published");
+
+    end_case($sformatf("nmc_sum %0d, then %0d over eight counts", first_sum, nmc_sum));
+  endtask
+
+  // NMC_LOAD IN NORMAL CONVERSION (scripted)
+  // One load in each of the 16 cycles. Every published DOUT is checked
+  // against the NMC_SUM in force, so a load that the engine misses fails
+  // there as well as here.
+  task automatic case_nmc_load_normal();
+    int value;
+
+    begin_case("nmc_load_normal");
+    restart(0);
+    for (int cycle = 0; cycle < CYCLES; cycle++) begin
+      value = 40 + 3 * cycle;
+      wait_cycle(at(cycle + 1, cycle));
+      nmc_load = 1'b1;
+      nmc_in   = 8'(value);
+      @(negedge clk);
+      nmc_load = 1'b0;
+      check(nmc_sum == value && !cal_busy,
+            $sformatf("load of %0d in cycle %0d read %0d", value, cycle, nmc_sum));
+    end
+    wait_cycle(at(CYCLES + 2, 0));
+    check(valid && dout == expected_dout(draw, value),
+          $sformatf("DOUT %0d for DRAW %0d after the loads", dout, draw));
+
+    end_case($sformatf("16 loads, last %0d", nmc_sum));
+  endtask
+
+  // NMC_LOAD DURING CALIBRATION (scripted)
+  // A load takes effect at once, in cycle 7 of a staircase conversion and at
+  // a detection step, and the calibration's own sum replaces it at the end.
+  task automatic case_nmc_load_cal();
+    int taken;
+    int conversions;
+    int mid_cycle;
+    int detection;
+
+    begin_case("nmc_load_calibration");
+    restart(0);
+    @(negedge clk);
+    request_cal(taken);
+
+    wait_cycle(at(taken + 2, 7));
+    nmc_load = 1'b1;
+    nmc_in   = 8'd33;
+    @(negedge clk);
+    nmc_load = 1'b0;
+    mid_cycle = nmc_sum;
+    check(nmc_sum == 33 && cal_busy, $sformatf("load in cycle 7 read %0d, busy %0d", nmc_sum, cal_busy));
+
+    wait_cycle(at(taken + 4, 15));
+    nmc_load = 1'b1;
+    nmc_in   = 8'd44;
+    @(negedge clk);
+    nmc_load = 1'b0;
+    detection = nmc_sum;
+    check(nmc_sum == 44 && cal_busy, $sformatf("load in cycle 15 read %0d, busy %0d", nmc_sum, cal_busy));
+
+    wait_cal_end(100, conversions);
+    check(cal_done && !cal_fail && count_total == 8 && nmc_sum == 8 * (GAP_DELTA - 1),
+          $sformatf("end: done %0d fail %0d nmc_sum %0d count_total %0d", cal_done, cal_fail, nmc_sum,
+                    count_total));
+
+    end_case($sformatf("loads read %0d and %0d, calibration ended at %0d", mid_cycle, detection, nmc_sum));
+  endtask
+
+  // VALID THROUGH A CALIBRATION (scripted)
+  // The conversion that hands over and every calibration conversion stay
+  // unpublished, and the first normal conversion after it is published.
+  task automatic case_valid_through_cal();
+    int taken;
+    int highs;
+    int cycles_seen;
+
+    begin_case("valid_through_calibration");
+    restart(0);
+    wait_cycle(at(1, 0));
+    check(valid, "conversion 0 not published");
+    request_cal(taken);
+    highs = 0;
+    cycles_seen = 0;
+    while (cycles < at(taken + 18, 0)) begin
+      if (valid)
+        highs++;
+      cycles_seen++;
+      @(negedge clk);
+    end
+    check(highs == 0, $sformatf("VALID high in %0d of %0d cycles", highs, cycles_seen));
+    check(valid && !cal_busy && cal_done, "first conversion after the calibration not published");
+
+    end_case($sformatf("VALID low through %0d cycles from the hand-over", cycles_seen));
+  endtask
+
   // SEQUENCE
   initial begin
     if (!$value$plusargs("params=%s", params_file))
@@ -593,11 +759,22 @@ module logic_tb;
 
     case_overrange();
 
+    case_two_calibrations();
+    case_nmc_load_normal();
+    case_nmc_load_cal();
+    case_valid_through_cal();
+
     begin_case("valid_low_while_busy");
     failures      += busy_violations;
     case_failures  = busy_violations;
     case_misses    = $sformatf("VALID high in %0d cycles with CAL_BUSY high", busy_violations);
     end_case($sformatf("%0d cycles with CAL_BUSY high", busy_cycles));
+
+    begin_case("clock_gate_enables");
+    failures      += gate_misses;
+    case_failures  = gate_misses;
+    case_misses    = $sformatf("%0d gated registers meant to change behind a closed gate", gate_misses);
+    end_case($sformatf("%0d rising edges", gate_edges));
 
     $display("failures = %0d", failures);
     $finish;
