@@ -20,6 +20,13 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# CLOCK TREE
+# No delay buffers for latency balancing. With them the ungated branch waited for the
+# clock gates' branches, and rst_top, launched on the falling edge, reached the DAC
+# 0.63 ns late at ss.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0 \
+    -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45

@@ -18,7 +18,9 @@ BASE = "sky130hd/crucal_sar/base"
 RESULTS = WORK / "results" / BASE
 REPORTS = WORK / "reports" / BASE
 LOGS = WORK / "logs" / BASE
-LIBS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBS = KIT / "lib"
+CELL_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 CORNERS = {
     "slow": LIBS / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": LIBS / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -82,10 +84,11 @@ def metric(name, key):
 def violations():
     drc = metric("5_2_route.json", "detailedroute__route__drc_errors")
     report = REPORTS / "5_route_drc.rpt"
-    if report.is_file():
-        markers = len(re.findall(r"^\s*violation type", report.read_text(), re.M))
-        if markers != drc:
-            fail(f"{report.name} holds {markers} markers, the route metrics {drc}")
+    if not report.is_file():
+        fail(f"missing {report}")
+    markers = len(re.findall(r"^\s*violation type", report.read_text(), re.M))
+    if markers != drc:
+        fail(f"{report.name} holds {markers} markers, the route metrics {drc}")
     antenna = metric("5_2_route.json", "detailedroute__antenna__violating__nets")
     print(f"detailed-route DRC markers: {drc}, antenna nets: {antenna}")
     return drc + antenna
@@ -109,20 +112,72 @@ def slack(corner, lib):
     return float(figures["setup_slack"]), float(figures["hold_slack"])
 
 
+# GATE-LEVEL ACTIVITY
+# The model bench drives the routed netlist with the kit's cell models, and the RTL
+# with the same stimulus. Flops switch 1 ns after their clock (UNIT_DELAY) and every
+# other cell at once, so a gated clock never races the data that it launches.
+PARAMS = ROOT / "model/crucal_tt.params"
+POINTS = 256
+SINE_CYCLES = 127                 # prime, so every conversion is a new phase
+SINE_LEVEL = 10 ** (-1 / 20)      # -1 dBFS
+GATE_DEFINES = ["-DGATE_LEVEL", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
+
+def stimuli(vdda):
+    frequency = SINE_CYCLES / POINTS * coremodel.SAMPLE_RATE
+    sine = {"mode": "sine", "amp": f"{SINE_LEVEL * vdda:.9g}", "freq": f"{frequency:.9g}"}
+    return {
+        "conversion": dict(sine, cal=0, nmc=48, points=POINTS),
+        "calibration": dict(sine, cal=1, points=1),
+    }
+
+
+def params_vdda(text):
+    match = re.search(r"^vdda\s+([0-9.eE+-]+)\s*$", text, re.M)
+    if not match:
+        fail("no vdda in the model parameters")
+    return float(match.group(1))
+
+
+def build_gate_level():
+    binary = WORK / "gate_tb.vvp"
+    sources = [str(ROOT / source) for source in coremodel.MODEL_SOURCES if source.startswith("model/")]
+    sources += [str(need(RESULTS / "6_final.v"))] + [str(need(model)) for model in CELL_MODELS]
+    result = subprocess.run(["iverilog", "-g2012", *GATE_DEFINES, "-o", str(binary)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not binary.is_file():
+        fail("gate-level build failed: " + (result.stdout + result.stderr)[-500:])
+    return binary
+
+
+def simulate(binary, name, settings, vcd=None):
+    outputs = WORK / f"{name}.outputs"
+    args = ["vvp", "-n", str(binary), f"+params={PARAMS}", f"+outputs={outputs}"]
+    args += [f"+{key}={value}" for key, value in settings.items()]
+    if vcd:
+        args.append(f"+vcd={vcd}")
+    run = subprocess.run(args, cwd=WORK, capture_output=True, text=True)
+    (WORK / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or f"conversions = {settings['points']}" not in run.stdout:
+        fail(f"{name} run failed: " + (run.stdout + run.stderr)[-500:])
+    return need(outputs).read_text()
+
+
+def differences(rtl, gate):
+    """Lines of the output records that differ, after the RTL's reset lines with x."""
+    rtl_lines, gate_lines = rtl.splitlines(), gate.splitlines()
+    if not rtl_lines or not gate_lines:
+        fail("empty output record")
+    first = next((i for i, line in enumerate(rtl_lines) if "x" not in line.split(maxsplit=1)[-1]), None)
+    if first is None:
+        fail("the RTL record never leaves x")
+    count = abs(len(rtl_lines) - len(gate_lines))
+    count += sum(a != b for a, b in zip(rtl_lines[first:], gate_lines[first:]))
+    return count
+
+
 # POWER
-# report_power at the slow corner with the flow's default activity.
-def power():
-    text = need(REPORTS / "6_finish.rpt").read_text()
-    section = re.search(r"finish report_power.*?^Corner: slow$.*?^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)",
-                        text, re.M | re.S)
-    if not section:
-        fail("no slow-corner report_power in 6_finish.rpt")
-    return float(section.group(4)) * 1e6
-
-
-# POWER FROM A CONVERSION RECORD
-# 256 conversions of a sine near full scale in the model bench, with NMC_SUM preloaded,
-# give the logic's own activity; report_power then reads it at the typical corner.
+# report_power at the typical corner with the activity of every net from the gate-level run.
 POWER_SCRIPT = """\
 read_liberty {lib}
 read_db {odb}
@@ -130,37 +185,66 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 read_vcd -scope crucal_tb/sar {vcd}
-report_power
+report_activity_annotation
+report_power -digits 4
 """
 
+GROUPS = {"Sequential": "register", "Combinational": "combinational", "Clock": "clock", "Total": "total"}
 
-def activity_power():
-    vcd = WORK / "conversions.vcd"
-    try:
-        binary = coremodel.build(WORK)
-    except RuntimeError as error:
-        fail(str(error)[-500:])
-    run = subprocess.run(["vvp", "-n", str(binary), f"+params={ROOT / 'model/crucal_tt.params'}",
-                          "+cal=0", "+nmc=48", "+mode=sine", "+amp=1.6", "+freq=995605.46875",
-                          "+points=256", f"+out={WORK / 'conversions.codes'}", f"+vcd={vcd}"],
-                         cwd=WORK, capture_output=True, text=True)
-    if run.returncode != 0 or "conversions = 256" not in run.stdout:
-        fail("model run for the activity failed: " + (run.stdout + run.stderr)[-500:])
-    script = WORK / "power.tcl"
+
+def power_groups(text, where):
+    """Register, combinational, clock and total power in uW from a report_power printout."""
+    if result_failed(text):
+        fail(f"report_power failed in {where}")
+    parts = {}
+    for group, name in GROUPS.items():
+        match = re.search(rf"^{group}\s+\S+\s+\S+\s+\S+\s+([0-9.eE+-]+)", text, re.M)
+        if not match:
+            fail(f"no {group} row in {where}")
+        parts[name] = float(match.group(1)) * 1e6
+    return parts
+
+
+def unannotated(text, where):
+    match = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if not match or not re.search(r"^vcd\s+\d+\s*$", text, re.M):
+        fail(f"no activity annotation in {where}")
+    return int(match.group(1))
+
+
+def power_of(vcd, name):
+    script = WORK / f"power_{name}.tcl"
     script.write_text(POWER_SCRIPT.format(
         lib=need(TYPICAL), odb=need(RESULTS / "6_final.odb"), sdc=need(FLOW / "constraint.sdc"),
         spef=need(RESULTS / "6_final.spef"), vcd=need(vcd)))
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                             cwd=WORK, capture_output=True, text=True)
-    (WORK / "power.log").write_text(result.stdout + result.stderr)
-    return power_total(result.stdout, "the activity run")
+    (WORK / f"power_{name}.log").write_text(result.stdout + result.stderr)
+    where = f"power_{name}.log"
+    missing = unannotated(result.stdout, where)
+    if missing:
+        fail(f"{missing} pins without activity in {where}")
+    return power_groups(result.stdout, where)
 
 
-def power_total(text, where):
-    match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)
-    if result_failed(text) or not match:
-        fail(f"no report_power total in {where}")
-    return float(match.group(1)) * 1e6
+def activity_power():
+    before = os.times()
+    try:
+        rtl_binary = coremodel.build(WORK)
+    except RuntimeError as error:
+        fail(str(error)[-500:])
+    gate_binary = build_gate_level()
+    results = {}
+    for name, settings in stimuli(params_vdda(need(PARAMS).read_text())).items():
+        rtl = simulate(rtl_binary, f"rtl_{name}", settings)
+        vcd = WORK / f"gate_{name}.vcd"
+        gate = simulate(gate_binary, f"gate_{name}", settings, vcd)
+        results[name] = (differences(rtl, gate), power_of(vcd, name))
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    print(f"gate-level runs and power: {cpu:.0f} s CPU")
+    return results
 
 
 def result_failed(text):
@@ -172,15 +256,20 @@ def main():
         run_flow()
     count = violations()
     slacks = [slack(corner, lib) for corner, lib in CORNERS.items()]
-    logic_power = power()
-    recorded_power = activity_power()
+    activity = activity_power()
     print(f"violations = {count}")
     print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.3f}")
     print(f"hold_slack_ns = {min(hold for _, hold in slacks):.3f}")
-    print("logic power: slow corner (ss, 1.60 V, -40 C), default activity of the flow")
-    print(f"logic_power_uw = {logic_power:.2f}")
-    print("logic power from 256 recorded conversions: tt, 1.80 V, 25 C")
-    print(f"logic_power_conv_uw = {recorded_power:.2f}")
+    print("logic power: tt, 1.80 V, 25 C, activity of every net from a gate-level run of the routed netlist")
+    for name, (mismatch, parts) in activity.items():
+        print(f"gate-level {name}: {mismatch} output lines differ from the RTL")
+    for name, figure in (("conversion", "logic_power"), ("calibration", "logic_power_cal")):
+        parts = activity[name][1]
+        print(f"{figure}_uw = {parts['total']:.2f}")
+        for part in ("clock", "register", "combinational"):
+            print(f"{figure}_{part}_uw = {parts[part]:.2f}")
+    if any(mismatch for mismatch, _ in activity.values()):
+        fail("the gate-level netlist and the RTL differ")
 
 
 if __name__ == "__main__":

@@ -191,7 +191,7 @@ module crucal_tb;
   initial
     if ($value$plusargs("vcd=%s", vcd_file)) begin
       $dumpfile(vcd_file);
-      $dumpvars(1, sar);
+      $dumpvars(0, sar);
     end
 
   // OUTPUT RECORD
@@ -276,7 +276,9 @@ module crucal_tb;
     @(posedge rst_top);
     if (cal_en)
       $fatal(1, "crucal_tb: still calibrating at the first recorded conversion");
-    t0_ns = $realtime + 4 * PERIOD_NS;
+    // The falling clock edge that raised rst_top, so that a netlist whose registers
+    // switch after a cell delay sees the same stimulus.
+    t0_ns = $floor($realtime / (PERIOD_NS / 2)) * (PERIOD_NS / 2) + 4 * PERIOD_NS;
     if (mode == "dc")
       vin = inputs[0];
     stimulus_on = 1;
