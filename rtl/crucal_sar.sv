@@ -107,13 +107,19 @@ module crucal_sar #(
   logic [7:0]  sum_found;
   logic [7:0]  stair_length_now;
 
-  assign delta = $signed({1'b0, bits}) - $signed({1'b0, previous_code});
+  // The engine's arithmetic sees the code only in calibration, so that it stays
+  // still while the bits settle in normal conversion.
+  logic [10:0] engine_code;
 
-  assign start_sum = 13'(start_word) + WINDOW_TARGET - $signed({2'b00, bits});
+  assign engine_code = (mode == MODE_NORMAL) ? 11'd0 : bits;
+
+  assign delta = $signed({1'b0, engine_code}) - $signed({1'b0, previous_code});
+
+  assign start_sum = 13'(start_word) + WINDOW_TARGET - $signed({2'b00, engine_code});
   assign start_clamped = (start_sum > START_MAX) ? 6'sd31 :
                          (start_sum < START_MIN) ? -6'sd31 : start_sum[5:0];
 
-  assign in_window      = (bits >= WINDOW_LOW) && (bits <= WINDOW_HIGH);
+  assign in_window      = (engine_code >= WINDOW_LOW) && (engine_code <= WINDOW_HIGH);
   assign step_found     = (delta >= 12'sd3) && (delta <= 12'sd15);
   assign step_too_large = (delta > 12'sd15);
   assign overrun        = (count_length == 8'd255);
@@ -174,13 +180,15 @@ module crucal_sar #(
     end
 
     // Bit decisions, cycles 4 to 14
-    if (phase >= 4'd4 && phase <= 4'd14)
-      bits_next[4'd14 - phase] = cmp_n;
+    for (int k = 0; k < 11; k++)
+      if (phase == 4'(14 - k))
+        bits_next[k] = cmp_n;
 
-    if (phase >= 4'd4 && phase <= 4'd13) begin
-      up_hold[4'd13 - phase] = cmp_n;
-      dn_hold[4'd13 - phase] = ~cmp_n;
-    end
+    for (int k = 0; k < 10; k++)
+      if (phase == 4'(13 - k)) begin
+        up_hold[k] = cmp_n;
+        dn_hold[k] = ~cmp_n;
+      end
 
     if (phase == 4'd3 || phase == 4'd14) begin
       up_hold = '0;
