@@ -185,7 +185,7 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 read_vcd -scope crucal_tb/sar {vcd}
-report_activity_annotation
+report_activity_annotation -report_unannotated
 report_power -digits 4
 """
 
@@ -205,11 +205,18 @@ def power_groups(text, where):
     return parts
 
 
+# The antenna diodes that the router adds have no model output to dump. They sit on nets
+# whose drivers carry the activity, so they are the only pins allowed without it.
 def unannotated(text, where):
+    """Pins without activity, other than antenna diodes."""
     match = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
     if not match or not re.search(r"^vcd\s+\d+\s*$", text, re.M):
         fail(f"no activity annotation in {where}")
-    return int(match.group(1))
+    listed = re.search(r"^Unannotated pins:\n((?:\s+\S+\n)*)", text, re.M)
+    pins = listed.group(1).split() if listed else []
+    if len(pins) != int(match.group(1)):
+        fail(f"unannotated pins not listed in {where}")
+    return [pin for pin in pins if not pin.endswith("/DIODE")]
 
 
 def power_of(vcd, name):
@@ -223,7 +230,7 @@ def power_of(vcd, name):
     where = f"power_{name}.log"
     missing = unannotated(result.stdout, where)
     if missing:
-        fail(f"{missing} pins without activity in {where}")
+        fail(f"{len(missing)} pins without activity in {where}, first {missing[0]}")
     return power_groups(result.stdout, where)
 
 

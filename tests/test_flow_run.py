@@ -101,9 +101,19 @@ def test_power_groups_fail_on_an_error_or_a_missing_row():
         flow_run.power_groups("Group Internal Switching\n", "a test")
 
 
-def test_unannotated_pins_are_counted():
-    assert flow_run.unannotated(POWER_REPORT, "a test") == 0
-    assert flow_run.unannotated(POWER_REPORT.replace("unannotated     0", "unannotated   807"), "a test") == 807
+def test_only_antenna_diodes_may_lack_activity():
+    assert flow_run.unannotated(POWER_REPORT, "a test") == []
+    diodes = POWER_REPORT.replace("unannotated     0\n",
+                                  "unannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n ANTENNA_2/DIODE\n")
+    assert flow_run.unannotated(diodes, "a test") == []
+    flop = POWER_REPORT.replace("unannotated     0\n",
+                                "unannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n _0123_/Q\n")
+    assert flow_run.unannotated(flop, "a test") == ["_0123_/Q"]
+
+
+def test_unlisted_or_missing_annotation_fails():
+    with pytest.raises(SystemExit):
+        flow_run.unannotated(POWER_REPORT.replace("unannotated     0", "unannotated   807"), "a test")
     with pytest.raises(SystemExit):
         flow_run.unannotated("Annotated 88 pin activities.\n", "a test")
 
