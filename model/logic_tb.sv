@@ -208,10 +208,10 @@ module logic_tb;
                sar.cal_busy, sar.cal_done, sar.cal_fail, sar.cal_en})
         gate_misses++;
       for (int k = 0; k < 10; k++)
-        if (!sar.position_enable[k]
+        if (!sar.pair_enable[k / 2]
             && {sar.up_next[k], sar.dn_next[k], sar.bits_next[k + 1]} !== {up[k], dn[k], sar.bits[k + 1]})
           gate_misses++;
-      if (!sar.position_enable[0] && sar.bits_next[0] !== sar.bits[0])
+      if (!sar.pair_enable[0] && sar.bits_next[0] !== sar.bits[0])
         gate_misses++;
     end
 

@@ -296,12 +296,14 @@ module crucal_sar #(
   // step that takes a request, on a request edge (which clears CAL_DONE and
   // CAL_FAIL) and on NMC_LOAD. Each UP/DN pair and its bit decision move in their
   // own cycle and at the clears of cycles 3 and 14; the low five pairs also take
-  // the start word in cycle 15.
+  // the start word in cycle 15. Two neighbouring pairs share a gate, because a gate
+  // costs about as much a cycle as a flip-flop and each gated clock gets its own tree.
   logic       engine_enable;
+  logic [4:0] pair_enable;
   logic [9:0] position_enable;
   logic       engine_clk;
   logic       result_clk;
-  wire  [9:0] position_clk;
+  wire  [4:0] pair_clk;
 
   assign engine_enable = ((phase == 4'd15) && (mode != MODE_NORMAL || request))
                          || nmc_load || request_edge;
@@ -310,6 +312,10 @@ module crucal_sar #(
     for (int k = 0; k < 10; k++)
       position_enable[k] = (phase == 4'(13 - k)) || (phase == 4'd3) || (phase == 4'd14)
                            || (k < 5 && phase == 4'd15);
+
+  always_comb
+    for (int j = 0; j < 5; j++)
+      pair_enable[j] = position_enable[2 * j] || position_enable[2 * j + 1];
 
   crucal_clock_gate engine_gate (.clk, .enable (engine_enable), .gated_clk (engine_clk));
   crucal_clock_gate result_gate (.clk, .enable (publish), .gated_clk (result_clk));
@@ -384,19 +390,21 @@ module crucal_sar #(
   end
 
   // POSITION REGISTERS
-  // Pair k and bit k + 1 share a gate, and bit 0 joins pair 0.
+  // UP/DN pair k and bit k + 1 move together, and bit 0 joins pair 0.
   wire [9:0]  up_q;
   wire [9:0]  dn_q;
   wire [10:0] bits_q;
+
+  for (genvar j = 0; j < 5; j++) begin : pair
+    crucal_clock_gate gate (.clk, .enable (pair_enable[j]), .gated_clk (pair_clk[j]));
+  end
 
   for (genvar k = 0; k < 10; k++) begin : position
     logic up_bit;
     logic dn_bit;
     logic decision;
 
-    crucal_clock_gate gate (.clk, .enable (position_enable[k]), .gated_clk (position_clk[k]));
-
-    always_ff @(posedge position_clk[k] or negedge rst_n)
+    always_ff @(posedge pair_clk[k / 2] or negedge rst_n)
       if (!rst_n) begin
         up_bit   <= 1'b0;
         dn_bit   <= 1'b0;
@@ -414,7 +422,7 @@ module crucal_sar #(
 
   logic last_decision;
 
-  always_ff @(posedge position_clk[0] or negedge rst_n)
+  always_ff @(posedge pair_clk[0] or negedge rst_n)
     if (!rst_n)
       last_decision <= 1'b0;
     else
