@@ -24,7 +24,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # Latency balancing and dummy loads are left out. The balancer delayed the ungated
 # branch to the clock gates' depth with a chain of buffers that toggled on every edge,
 # and rst_top, launched on the falling edge, then reached the DAC 0.63 ns late at ss.
-# The tree is built of clkbuf_2, since no branch has more than a few tens of sinks.
+# The tree is built of clkbuf_2, since no branch has more than 23 sinks, and the resizer
+# sizes it afterwards (to clkbuf_4 throughout in the last run).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
     -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_4
 

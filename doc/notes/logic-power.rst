@@ -28,7 +28,8 @@ Fix
   - The engine's arithmetic sees the code only in calibration, and the bit positions
     are decoded from constants.
   - The flow builds the clock tree of small buffers, without latency balancing or
-    dummy loads (flow/config.mk).
+    dummy loads (flow/config.mk). ``-delay_buffer_derate 0`` did not stop the balancing
+    in the installed OpenROAD, and ``-no_insertion_delay`` did.
   - The flow bench measures power on the routed netlist. It simulates 6_final.v with
     the kit's cell Verilog models in Icarus, driven by the model bench (crucal_tb with
     the real-number model of the analog core), and reads the VCD into OpenSTA with the
@@ -107,10 +108,13 @@ Results
   In every run the gate-level outputs matched the RTL's on every line of both
   stimuli. We did not run the ungated RTL through the gate-level measurement.
 
-  The logic is still above its 100 uW budget. Of the 122 uW, about 20 uW are the 15
-  flip-flops that stay on CLK and about 22 uW the root of the clock tree that feeds them
-  and the seven gates. The next steps are fewer free-running flip-flops and a shallower
-  root.
+  The logic is still above its 100 uW budget, so the row stands in the pending list. Of
+  the 122 uW, about 20 uW are the 15 flip-flops that stay on CLK, about 22 uW the three
+  buffers at the root of the clock tree that feed them and the seven gates, and about
+  8 uW the phase counter's adders and decoders. The next steps are a shallower root,
+  a phase counter that changes one bit a cycle, and fewer free-running flip-flops. A
+  larger sink cluster (``-sink_buffer_max_cap_derate 0.5``) left the tree and every
+  figure unchanged.
 
 Cost
   The gate-level runs and both power reports take about 10 CPU-seconds, so the flow
