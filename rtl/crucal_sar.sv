@@ -107,13 +107,19 @@ module crucal_sar #(
   logic [7:0]  sum_found;
   logic [7:0]  stair_length_now;
 
-  assign delta = $signed({1'b0, bits}) - $signed({1'b0, previous_code});
+  // The engine's arithmetic sees the code only in calibration, so that it stays
+  // still while the bits settle in normal conversion.
+  logic [10:0] engine_code;
 
-  assign start_sum = 13'(start_word) + WINDOW_TARGET - $signed({2'b00, bits});
+  assign engine_code = (mode == MODE_NORMAL) ? 11'd0 : bits;
+
+  assign delta = $signed({1'b0, engine_code}) - $signed({1'b0, previous_code});
+
+  assign start_sum = 13'(start_word) + WINDOW_TARGET - $signed({2'b00, engine_code});
   assign start_clamped = (start_sum > START_MAX) ? 6'sd31 :
                          (start_sum < START_MIN) ? -6'sd31 : start_sum[5:0];
 
-  assign in_window      = (bits >= WINDOW_LOW) && (bits <= WINDOW_HIGH);
+  assign in_window      = (engine_code >= WINDOW_LOW) && (engine_code <= WINDOW_HIGH);
   assign step_found     = (delta >= 12'sd3) && (delta <= 12'sd15);
   assign step_too_large = (delta > 12'sd15);
   assign overrun        = (count_length == 8'd255);
@@ -174,13 +180,15 @@ module crucal_sar #(
     end
 
     // Bit decisions, cycles 4 to 14
-    if (phase >= 4'd4 && phase <= 4'd14)
-      bits_next[4'd14 - phase] = cmp_n;
+    for (int k = 0; k < 11; k++)
+      if (phase == 4'(14 - k))
+        bits_next[k] = cmp_n;
 
-    if (phase >= 4'd4 && phase <= 4'd13) begin
-      up_hold[4'd13 - phase] = cmp_n;
-      dn_hold[4'd13 - phase] = ~cmp_n;
-    end
+    for (int k = 0; k < 10; k++)
+      if (phase == 4'(13 - k)) begin
+        up_hold[k] = cmp_n;
+        dn_hold[k] = ~cmp_n;
+      end
 
     if (phase == 4'd3 || phase == 4'd14) begin
       up_hold = '0;
@@ -282,69 +290,148 @@ module crucal_sar #(
 
   assign publish = (phase == 4'd15) && (mode == MODE_NORMAL) && (mode_next == MODE_NORMAL);
 
-  // RISING-EDGE REGISTERS
+  // CLOCK GATES
+  // Only the sequencer, the request synchroniser and VALID see every clock edge.
+  // The engine's registers move only at a detection step of a calibration, at the
+  // step that takes a request, on a request edge (which clears CAL_DONE and
+  // CAL_FAIL) and on NMC_LOAD. Each UP/DN pair and its bit decision move in their
+  // own cycle and at the clears of cycles 3 and 14; the low five pairs also take
+  // the start word in cycle 15. Two neighbouring pairs share a gate, because a gate
+  // costs about as much a cycle as a flip-flop and each gated clock gets its own tree.
+  logic       engine_enable;
+  logic [4:0] pair_enable;
+  logic [9:0] position_enable;
+  logic       engine_clk;
+  logic       result_clk;
+  wire  [4:0] pair_clk;
+
+  assign engine_enable = ((phase == 4'd15) && (mode != MODE_NORMAL || request))
+                         || nmc_load || request_edge;
+
+  always_comb
+    for (int k = 0; k < 10; k++)
+      position_enable[k] = (phase == 4'(13 - k)) || (phase == 4'd3) || (phase == 4'd14)
+                           || (k < 5 && phase == 4'd15);
+
+  always_comb
+    for (int j = 0; j < 5; j++)
+      pair_enable[j] = position_enable[2 * j] || position_enable[2 * j + 1];
+
+  crucal_clock_gate engine_gate (.clk, .enable (engine_enable), .gated_clk (engine_clk));
+  crucal_clock_gate result_gate (.clk, .enable (publish), .gated_clk (result_clk));
+
+  // FREE-RUNNING REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase           <= 4'd0;
       mode            <= MODE_NORMAL;
-      bits            <= '0;
-      up              <= '0;
-      dn              <= '0;
       smp             <= 1'b1;
       pump            <= 1'b0;
       cmp_enable      <= 1'b0;
       request_sync    <= '0;
       request_pending <= 1'b0;
-      start_word      <= START_RESET;
-      reset_tries     <= '0;
-      previous_code   <= '0;
-      running_sum     <= '0;
-      count_length    <= '0;
-      stair_length    <= '0;
-      count_total     <= '0;
-      last_count      <= '0;
-      last_span       <= '0;
-      nmc_sum         <= NMC_RESET;
-      cal_busy        <= 1'b0;
-      cal_done        <= 1'b0;
-      cal_fail        <= 1'b0;
-      cal_en          <= 1'b0;
-      draw            <= '0;
-      dout            <= '0;
       valid           <= 1'b0;
     end else begin
       phase           <= phase_next;
       mode            <= mode_next;
-      bits            <= bits_next;
-      up              <= up_next;
-      dn              <= dn_next;
       smp             <= (mode_next == MODE_NORMAL) && (phase_next <= 4'd3);
       pump            <= (mode_next == MODE_STAIR) && (phase_next == 4'd1);
       cmp_enable      <= (phase_next >= 4'd4) && (phase_next <= 4'd14);
       request_sync    <= {request_sync[1:0], cal_req};
       request_pending <= request_pending_next;
-      start_word      <= start_word_next;
-      reset_tries     <= reset_tries_next;
-      previous_code   <= previous_code_next;
-      running_sum     <= running_sum_next;
-      count_length    <= count_length_next;
-      stair_length    <= stair_length_next;
-      count_total     <= count_total_next;
-      last_count      <= last_count_next;
-      last_span       <= last_span_next;
-      nmc_sum         <= nmc_sum_next;
-      cal_busy        <= cal_busy_next;
-      cal_done        <= cal_done_next;
-      cal_fail        <= cal_fail_next;
-      cal_en          <= cal_en_next;
-
-      valid <= publish;
-      if (publish) begin
-        draw <= bits;
-        dout <= dout_next;
-      end
+      valid           <= publish;
     end
   end
+
+  // ENGINE REGISTERS
+  always_ff @(posedge engine_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_word    <= START_RESET;
+      reset_tries   <= '0;
+      previous_code <= '0;
+      running_sum   <= '0;
+      count_length  <= '0;
+      stair_length  <= '0;
+      count_total   <= '0;
+      last_count    <= '0;
+      last_span     <= '0;
+      nmc_sum       <= NMC_RESET;
+      cal_busy      <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_en        <= 1'b0;
+    end else begin
+      start_word    <= start_word_next;
+      reset_tries   <= reset_tries_next;
+      previous_code <= previous_code_next;
+      running_sum   <= running_sum_next;
+      count_length  <= count_length_next;
+      stair_length  <= stair_length_next;
+      count_total   <= count_total_next;
+      last_count    <= last_count_next;
+      last_span     <= last_span_next;
+      nmc_sum       <= nmc_sum_next;
+      cal_busy      <= cal_busy_next;
+      cal_done      <= cal_done_next;
+      cal_fail      <= cal_fail_next;
+      cal_en        <= cal_en_next;
+    end
+  end
+
+  // RESULT REGISTERS
+  always_ff @(posedge result_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      draw <= '0;
+      dout <= '0;
+    end else begin
+      draw <= bits;
+      dout <= dout_next;
+    end
+  end
+
+  // POSITION REGISTERS
+  // UP/DN pair k and bit k + 1 move together, and bit 0 joins pair 0.
+  wire [9:0]  up_q;
+  wire [9:0]  dn_q;
+  wire [10:0] bits_q;
+
+  for (genvar j = 0; j < 5; j++) begin : pair
+    crucal_clock_gate gate (.clk, .enable (pair_enable[j]), .gated_clk (pair_clk[j]));
+  end
+
+  for (genvar k = 0; k < 10; k++) begin : position
+    logic up_bit;
+    logic dn_bit;
+    logic decision;
+
+    always_ff @(posedge pair_clk[k / 2] or negedge rst_n)
+      if (!rst_n) begin
+        up_bit   <= 1'b0;
+        dn_bit   <= 1'b0;
+        decision <= 1'b0;
+      end else begin
+        up_bit   <= up_next[k];
+        dn_bit   <= dn_next[k];
+        decision <= bits_next[k + 1];
+      end
+
+    assign up_q[k]       = up_bit;
+    assign dn_q[k]       = dn_bit;
+    assign bits_q[k + 1] = decision;
+  end
+
+  logic last_decision;
+
+  always_ff @(posedge pair_clk[0] or negedge rst_n)
+    if (!rst_n)
+      last_decision <= 1'b0;
+    else
+      last_decision <= bits_next[0];
+
+  assign bits_q[0] = last_decision;
+  assign bits      = bits_q;
+  assign up        = up_q;
+  assign dn        = dn_q;
 
   // FALLING-EDGE REGISTERS
   // The top-plate reset moves on the falling edge so that its release, the
@@ -361,5 +448,28 @@ module crucal_sar #(
 
   // Glitch-free because cmp_enable only changes while clk is high.
   assign cmp_clk = ~clk & cmp_enable;
+
+endmodule
+
+// CLOCK GATE
+// A latch that is open while the clock is low, and an AND. Synthesis takes the kit's
+// clock-gating cell, which is the same circuit.
+module crucal_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK (clk), .GATE (enable), .GCLK (gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
