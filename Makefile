@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 BUILD := build
 
-.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch cal-mismatch crossed clean
+.PHONY: all cosim layout layout-png test sim-cal sim-convert mismatch cal-mismatch crossed clean halved-step
 
 all: sim-cal sim-convert
 
@@ -32,14 +32,14 @@ layout-png: layout
 
 # Main job: the calibration at tt (recovered against the DAC's own count), then the
 # sixteen DC inputs of tests/cases/convert_dc.sp with NMC_SUM preloaded.
-sim-cal: cosim analog/crucal_carray.spice
+sim-cal: cosim analog/crucal_carray.spice benches/decide.sp
 	signoff sim signoff/crucal.toml cal --corner tt
 
-sim-convert: cosim analog/crucal_carray.spice
+sim-convert: cosim analog/crucal_carray.spice benches/decide.sp
 	signoff sim signoff/crucal.toml convert --corner tt
 
 # Both configurations run even when the first fails, so that CI shows every verdict.
-test: cosim analog/crucal_carray.spice layout
+test: cosim analog/crucal_carray.spice layout benches/decide.sp
 	python3 -m pytest -q tests
 	status=0; for config in signoff/carray.toml signoff/crucal.toml; do \
 	  signoff run $$config || status=1; done; exit $$status
@@ -63,3 +63,11 @@ cal-mismatch: cosim analog/crucal_carray.spice layout
 # CPU-minutes, so not part of CI.
 crossed: analog/crucal_carray.spice layout
 	signoff run sweeps/crossed.toml
+
+# The convert deck at tt as committed and with its forced time points twice as dense;
+# the sixteen codes of both go to doc/halved-step.rst. About twice a convert run's CPU.
+halved-step: cosim analog/crucal_carray.spice layout benches/decide.sp
+	python3 scripts/halved_step.py
+
+benches/decide.sp: benches/decide.py
+	python3 benches/decide.py

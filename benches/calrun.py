@@ -68,12 +68,41 @@ def result(weights_log, cal_log):
             "nmc_err": abs(nmc_rec - nmc_dac)}
 
 
+def staircase(text):
+    """Staircase conversions as (conversion, code, delta); every delta is checked against
+    the code before it, which a reset conversion may supply."""
+    rows = re.findall(r"^\s*(reset|stair)_conversion\s+(\S+)\s+code\s+(\S+)(?:\s+delta\s+(\S+))?\s*$",
+                      text, flags=re.M)
+    steps = []
+    previous = None
+    for kind, number, code, delta in rows:
+        code = round(float(code))
+        if kind == "stair":
+            if previous is None or delta == "" or round(float(delta)) != code - previous:
+                raise ValueError(f"staircase conversion {number}: delta {delta!r} does not follow the codes")
+            steps.append((int(float(number)), code, code - previous))
+        previous = code
+    if not steps:
+        raise ValueError("no staircase conversion in the log")
+    return steps
+
+
+def falls(steps):
+    """Staircase conversions whose code went down."""
+    return sum(1 for _, _, delta in steps if delta < 0)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     weights_log = simulate("weights", ROOT / "benches/dac.sp", folder, header, netlist)
     cal_log = simulate("cal", ROOT / "benches/cal.sp", folder, header, netlist)
-    for name, value in result(weights_log, cal_log).items():
+    steps = staircase(cal_log)
+    for number, code, delta in steps:
+        print(f"staircase conversion {number}: code {code}, delta {delta:+d}")
+    figures = result(weights_log, cal_log)
+    figures["stair_falls"] = falls(steps)
+    for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
 

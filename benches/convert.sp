@@ -25,11 +25,6 @@ Vinn vinn_src 0 pwl(0 {vdd/2 - x0*vdd/992/2} 573.75n {vdd/2 - x0*vdd/992/2} 574.
 .control
 set num_threads=1
 option klu
-* STEP CONTROL
-* Gear with trtol 10 and the default charge tolerance keeps the steps short across the
-* latch's regeneration, where looser control let decisions go against the input.
-option method=gear
-set xtrtol=10
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src vddd_src i(vdda_src) i(vcm_src) i(vddd_src)
 tran 1n 8.15u
 

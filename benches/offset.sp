@@ -10,6 +10,7 @@ Crucal offset bench: comparator offset on the converter's own top plates
 .include $ROOT/benches/harness.sp
 .include $ROOT/analog/crucal_adc.spice
 .include $ROOT/analog/crucal_wires.spice
+.include $ROOT/benches/decide.sp
 Vripple vddd_rip 0 0
 
 * CORE
@@ -36,6 +37,7 @@ Vcal cal_en 0 0
 Vpump pump 0 0
 Vcmp cmp_src 0 pulse(0 {vddd} 420n 200p 200p 15.425n 31.25n 40)
 Rcmp cmp_src cmp_clk 50
+Xdecide decide decide_edge start=420n
 Vup0 up0_src 0 pwl(0 0 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0)
 Rup0 up0_src up0 50
 Vdn0 dn0_src 0 pwl(0 0 210n 0 210.2n {vddd} 250n {vddd} 250.2n 0)
@@ -62,8 +64,6 @@ Vdn1 dn1 0 0
 .control
 set num_threads=1
 option klu
-option chgtol=1e-13
-option method=gear
 save v(xadc.topp) v(xadc.topn) v(cmp_n) v(vddd)
 tran 1n 1.67u
 let vd = v(xadc.topp) - v(xadc.topn)

@@ -19,16 +19,8 @@ Vinn vinn_src 0 {vdd/2 - vdd/992/2}
 .control
 set num_threads=1
 option klu
-* STEP CONTROL
-* The comparator's latch regenerates 2.5 to 4 ns after the CMP_CLK edge at ss. With
-* trapezoidal steps, trtol 7 and a 0.1 pC charge tolerance the step grew to 0.5 ns across
-* it, and decisions came out wrong by up to 6 mV. Gear with trtol 10 and the default
-* charge tolerance decided as a trtol 1 run did at ss and ff, in half its iterations.
-* Trtol 14 still missed decisions of 1 mV at ff.
-option method=gear
-set xtrtol=10
-* Every clock and bridge edge sets its own steps; the 5 ns step limit only bounds the
-* quiet ends of the half cycles, where a 1 ns limit spent a twentieth of the run.
+* The step control and the decision windows come from benches/decide.sp. The 5 ns step
+* limit only bounds the quiet ends of the half cycles.
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 5n 17.2u
 

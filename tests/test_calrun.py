@@ -48,3 +48,38 @@ def test_a_library_that_does_not_load_is_a_failure():
     assert calrun.failed(0, "Error: unknown subckt: xclkbuf\n")
     assert calrun.failed(1, "")
     assert not calrun.failed(0, "counts_stored = 1\n")
+
+
+STAIRS = """reset_conversion 3 code 1015
+stair_conversion 4 code 1015 delta 0
+stair_conversion 5 code 1016 delta 1
+stair_conversion 6 code 1022 delta 6
+reset_conversion 7 code 1016
+stair_conversion 8 code 1015 delta -1
+"""
+
+
+def test_staircase_reads_codes_and_deltas():
+    steps = calrun.staircase(STAIRS)
+    assert steps == [(4, 1015, 0), (5, 1016, 1), (6, 1022, 6), (8, 1015, -1)]
+    assert calrun.falls(steps) == 1
+
+
+def test_a_fall_counts_in_either_order():
+    steps = calrun.staircase("reset_conversion 0 code 1017\nstair_conversion 1 code 1015 delta -2\n"
+                             "stair_conversion 2 code 1018 delta 3\n")
+    assert calrun.falls(steps) == 1
+    steps = calrun.staircase("reset_conversion 0 code 1015\nstair_conversion 1 code 1018 delta 3\n"
+                             "stair_conversion 2 code 1017 delta -1\n")
+    assert calrun.falls(steps) == 1
+
+
+def test_missing_or_garbled_staircase_fails():
+    with pytest.raises(ValueError):
+        calrun.staircase("stair_conversion 1 code 1014 delta 0\n")
+    with pytest.raises(ValueError):
+        calrun.staircase("conversions = 17\nnmc_rec = 6\n")
+    with pytest.raises(ValueError):
+        calrun.staircase("reset_conversion 0 code 1015\nstair_conversion 1 code 1016 delta 2\n")
+    with pytest.raises(ValueError):
+        calrun.staircase("reset_conversion 0 code 1015\nstair_conversion 1 code 1016\n")
