@@ -26,7 +26,9 @@ Vinn vinn_src 0 pwl(0 {vdd/2 - x0*vdd/992/2} 573.75n {vdd/2 - x0*vdd/992/2} 574.
 set num_threads=1
 option klu
 save v(draw0) v(draw1) v(draw2) v(draw3) v(draw4) v(draw5) v(draw6) v(draw7) v(draw8) v(draw9) v(draw10) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) vdda_src vcm_src vddd_src i(vdda_src) i(vcm_src) i(vddd_src)
++ v(xadc.topp) v(xadc.topn)
 tran 1n 8.15u
+let vd = v(xadc.topp) - v(xadc.topn)
 
 * CODES
 let lowest = 2048
@@ -48,6 +50,21 @@ while m < 16
   end
   echo "code_raw$&m = $&draw"
   echo "code_out$&m = $&dout"
+
+  * Nearest threshold: the smallest top-plate difference at a CLK fall of cycles 4 to 14
+  let frame = 93.75e-9 + 500e-9*m
+  let nearest = 1
+  let c = 4
+  while c < 15
+    let t_fall = frame + 31.25e-9*c + 15.625e-9
+    meas tran v_fall find vd at=$&t_fall
+    if abs(v_fall) < nearest
+      let nearest = abs(v_fall)
+    end
+    let c = c + 1
+  end
+  let nearest_mv = nearest * 1e3
+  echo "nearest_mv$&m = $&nearest_mv"
   if draw < lowest
     let lowest = draw
   end

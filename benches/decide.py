@@ -7,7 +7,7 @@ CYCLE = 31.25          # ns
 FRAME = 16 * CYCLE     # ns, one conversion
 START = 93.75          # ns, start of conversion 0 in the converter decks
 COMPARING = range(4, 15)
-SPACING = 0.1          # ns, forced time points inside a window
+SPACING = 0.25         # ns, forced time points inside a window
 WIDTH = 6.0            # ns, from the CLK fall to the end of the slowest regeneration at ss
 # Each window opens 50 ps after its CLK fall: a corner at the very time of the clock's own
 # corner can leave ngspice a step of 1e-23 s and stop the run.

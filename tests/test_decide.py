@@ -55,6 +55,14 @@ def test_codes_in_order():
     assert halved_step.codes(shuffled) == [100 + m for m in range(16)]
 
 
+def test_nearest_threshold_read_beside_the_codes():
+    log = LOG + "".join(f"nearest_mv{m} = {m / 100}\n" for m in range(16))
+    assert halved_step.figures(log, "nearest_mv")[3] == 0.03
+    assert halved_step.codes(log)[3] == 103
+    with pytest.raises(ValueError):
+        halved_step.figures(LOG, "nearest_mv")
+
+
 def test_missing_or_repeated_code_fails():
     with pytest.raises(ValueError):
         halved_step.codes(LOG.replace("code_raw7 = 107\n", ""))
