@@ -80,3 +80,12 @@ def test_halve_rewrites_the_frame_only():
     assert halved_step.halve(halved, decide.SPACING) == deck
     with pytest.raises(ValueError):
         halved_step.halve("title\ntran 1n 8u\n", 0.05)
+
+
+def test_report_counts_moved_codes():
+    plain = [100 + m for m in range(16)]
+    halved = plain[:5] + [plain[5] + 1] + plain[6:]
+    text = halved_step.report(list(range(16)), plain, halved, [0.5] * 16, 0.25, (8.0, 12.0), "abc1234")
+    assert "1 of 16 codes moved" in text
+    assert "250 ps" in text and "125 ps" in text
+    assert "+1" in text and "abc1234" in text
