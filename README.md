@@ -165,9 +165,11 @@ this 8-core machine.
 | all | 111 | 259.6 | 21.5 |
 
 The whole-converter runs spend about half their time in the MOSFET models and a fifth
-in the sparse solver, mostly within a few ns of each clock edge, and the Gear steps
-with trtol 10 that the comparator's decisions need cost more than the looser steps of
-earlier decks (doc/notes/ci-run-time.rst). signoff starts the runs in the order of the
+in the sparse solver, mostly within a few ns of each clock edge (doc/notes/ci-run-time.rst).
+The table's run used Gear steps with trtol 10 for the comparator's decisions. The decks
+now force time points across each comparison and run looser steps elsewhere, which took
+a convert run at tt from 13.5 to 8.7 CPU-minutes and a cal run at ss from 21.5 to 13.7
+(note "Comparator decisions followed the time step"). signoff starts the runs in the order of the
 locked rows, so the ripple runs start after the DAC and pump runs, and the flow, the
 offset samples and the project's own rows start last.
 
