@@ -77,9 +77,8 @@ echo "unit_mv = $&unit_mv"
 
 * TRIP POINT
 * Each decision is read 12 ns after its CMP_CLK edge and set against the top-plate
-* difference 0.2 ns before the edge. Within a few tenths of a mV of the trip point the
-* decisions scatter with the time steps, so the distance between the first 0 and the
-* last 1 (their overlap, or the sweep step where they do not overlap) is printed too.
+* difference 0.2 ns before the edge. The distance between the first 0 and the last 1
+* (their overlap, or the sweep step where they do not overlap) is printed too.
 let level = v(vddd)[0] / 2
 let first_zero = 1
 let last_one = -1
