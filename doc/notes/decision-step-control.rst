@@ -120,4 +120,7 @@ Halved step
 
 ``make halved-step`` runs the convert deck at tt as committed and again with the window
 corners every 125 ps, and writes the sixteen codes of both, with each input's distance
-to the nearest threshold, to doc/halved-step.rst.
+to the nearest threshold, to doc/halved-step.rst. In its run on commit 930fb1f one code
+moved by one (x = -300, 724 to 725), the input that lies 0.034 mV (0.02 LSB11) from a
+threshold, and the other fifteen held. The 100 ps runs read 725 there as well. The plain
+run took 8.9 CPU-minutes and the halved run 10.1.
