@@ -13,9 +13,8 @@ WIDTH = 6.0            # ns, from the CLK fall to the end of the slowest regener
 # corner can leave ngspice a step of 1e-23 s and stop the run.
 LEAD = 0.05            # ns
 
-# Outside the windows the decks run trapezoidal steps with trtol 7 and a 0.1 pC charge
-# tolerance, so that the clock edges and the quiet stretches cost what they did before
-# Gear was brought in for the decisions.
+# The windows hold the decisions, so the rest of each deck can run trapezoidal steps with
+# trtol 7 and a 0.1 pC charge tolerance. xtrtol keeps trtol at 7 beside d_cosim.
 OPTIONS = ".options method=trap xtrtol=7 trtol=7 chgtol=1e-13"
 
 
