@@ -96,6 +96,12 @@ conversions whose code fell (stair_falls). Under both new settings the staircase
 read 1014 in the reset conversion, then climbed one code at a time to 1020 with one to
 four conversions on each code, and jumped by 7 to 1027, a count of 6 with no fall.
 
+Under the committed setting the cal deck at ff recovered 6 against the DAC's own 6
+(7 under the old decks, which stepped over a partial code), with a staircase from 1014
+to 1020 and a jump of 7, in 13.1 CPU-minutes. The ripple deck at tt read a clean code of
+460 and no change under the ripple, in 20.1 CPU-minutes, with three other runs on the
+machine.
+
 The offset deck, run directly with ngspice on one signoff deck of sample 1 at tt (the
 same mismatch draw in each run), read:
 
