@@ -100,7 +100,9 @@ Under the committed setting the cal deck at ff recovered 6 against the DAC's own
 (7 under the old decks, which stepped over a partial code), with a staircase from 1014
 to 1020 and a jump of 7, in 13.1 CPU-minutes. The ripple deck at tt read a clean code of
 460 and no change under the ripple, in 20.1 CPU-minutes, with three other runs on the
-machine.
+machine. The convert deck at ff took 10.4 CPU-minutes and read a power of 18.21 uW; its
+nearest input to a threshold (x = -784, code 238) lies 0.017 mV from it. We did not run
+the convert deck at ss, the cal deck at tt or the ripple deck at ss and ff.
 
 The offset deck, run directly with ngspice on one signoff deck of sample 1 at tt (the
 same mismatch draw in each run), read:
