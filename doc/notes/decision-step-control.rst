@@ -20,16 +20,18 @@ Local truncation error is judged on node voltages and capacitor charges, never o
 differential of a fraction of a millivolt, so nothing held the step short while the
 StrongARM latch regenerated. Under the decks' old control (Gear, trtol 10, 1 ns largest
 step) the comparator on the converter's top plates did not trip anywhere from -3 to +3
-LSB11 at tt and ff, and not below +1 LSB11 at ss. The noiseless offset deck read a
-decision band of 0.71 to 3.91 mV, and the model took a numerical offset of +1.42 mV at
-tt from it.
+LSB11 at tt and ff, and at ss its trip point lay 1 to 3 LSB11 from that of a 9.9 ps
+step. In the design review ("Review of the model landing") the noiseless offset deck
+read a decision band of 0.71 to 3.91 mV, and the model took a numerical offset of
++1.42 mV at tt from it.
 
 A window has to outlast the slowest decision that matters at the slowest corner. On
 the trip bench (below), with inputs of 0.01 LSB11 either side of the trip point, the
 latch outputs stood half a supply apart 2.9, 5.3 and 2.0 ns after the CLK fall at tt,
 ss and ff (CMP_CLK rises about 0.3 ns after the CLK fall). Windows of 4 ns at 100 ps
 had ended inside the regeneration at ss: the cal staircase went 1015, 1017, 1018, 1017,
-1015, 1018 and the count read 2.
+1015, 1018 with a false count of 2 (design review, "Review of the next two steps of
+the plan").
 
 Trip bench
 ----------
