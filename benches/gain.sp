@@ -12,6 +12,7 @@ Crucal gain bench: input gain of the sampled input against the DAC's own steps
 .include $ROOT/benches/harness.sp
 .include $ROOT/analog/crucal_adc.spice
 .include $ROOT/analog/crucal_wires.spice
+.include $ROOT/benches/decide.sp
 Vripple vddd_rip 0 0
 
 * CORE
@@ -76,8 +77,8 @@ XUNIT unit 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 set num_threads=1
 option klu
 * STEP CONTROL
-* The dac bench's settings: only settled analog levels are read here, no decision.
-option chgtol=1e-13
+* The decision decks' options come from decide.sp. No window is placed, since only
+* settled analog levels are read here.
 save v(xadc.topp) v(xadc.topn) v(vinp_src) v(vinn_src) v(unit) i(vunit)
 + v(up9) v(up8) v(up7) v(up6) v(up5) v(dn9) v(dn8) v(dn7) v(dn6) v(dn5) v(vddd)
 tran 1n 2u
