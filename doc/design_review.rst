@@ -355,3 +355,154 @@ Cases found while building the model, logic bench and flow
      - minor
      - The model takes the sum w9 + ... + w5 as the MSB plates' share (doc/model.rst).
      - agree bench
+
+Review of the model landing
+---------------------------
+
+A reviewer read the model, the benches, the RTL, the SDC and the flow script of the
+landing that built the model, agreement, offset, logic bench and flow, ran short
+comparator decks at one corner, re-ran the convert deck at tt and ff with time points
+forced across each comparison, and converted a coherent sine in transistors at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The comparator's decisions followed the time step. crucal_comp at tt on 500 ohm
+       and 720 fF a side never tripped from -1.0 to +2.9 mV under Gear, trtol 10 and a
+       1 ns largest step, and tripped between -0.1 and 0.0 mV with a 0.1 ns step. The
+       noiseless offset deck read a band of 0.71 to 3.91 mV, and 5 of 16 convert codes
+       at ff moved with forced steps.
+     - major
+     - benches/decide.sp, written by benches/decide.py and included by every deck in
+       which the comparator decides, forces a time point every 250 ps for 6 ns after
+       each comparing CLK fall (cycles 4 to 14) and runs trapezoidal steps with trtol 7
+       and a 0.1 pC charge tolerance elsewhere. The slowest decision (0.01 LSB11) took
+       5.3 ns at ss (note "Comparator decisions followed the time step").
+     - trip bench, row trip_point_step_control (at most 0.1 LSB11 at tt, ss and ff; it
+       fails at all three under the old control); ``make halved-step`` (doc/halved-step.rst,
+       1 of 16 codes moved, on the input 0.034 mV from a threshold)
+   * - F2
+     - The agreement row was met on the offset deck's numerical offset (+1.42 mV at
+       tt): 10 of 16 inputs differed by 1, all with the model higher.
+     - major
+     - The model takes its input gain from the gain deck and its offset from the offset
+       deck, both under decide.sp. The agree bench prints each input's signed
+       difference and its distance to the model's thresholds, fails when the offset's
+       band is wider than 0.3 LSB11, and fails on a differing input farther than
+       0.1 LSB11 from the threshold between the two codes (note "Model agreement rested
+       on a numerical offset").
+     - agree bench at tt, ss and ff, row model_agreement
+   * - F3
+     - The datasheet pooled the offset row's five samples at three corners as fifteen
+       draws, where signoff seeds a sample by its number alone.
+     - minor
+     - The datasheet reports five draws, each at three corners, with the standard error
+       of the sigma.
+     - datasheet, section "Comparator offset"; offset bench (row offset_in_start_reach)
+   * - F4
+     - The cal bench at ff recovered 7 against the DAC's 6, although the staircase step
+       is narrower than either partial code.
+     - minor
+     - An F1 decision. The cal deck prints each staircase conversion's code, read from
+       CMP_N at its eleven decisions, and its delta, and calrun.py counts the
+       conversions whose code fell (stair_falls). Under decide.sp the cal deck at ff
+       recovers 6.
+     - cal bench at tt, ss and ff (rows function_tt and recovered_count)
+   * - F5
+     - The model's linear lag was 0 by hand and its kT/C used a fixed 0.6 pF.
+     - minor
+     - The lag comes from the track deck's phase at the corner, and kT/C from the top
+       plate's capacitance Cu vdda / w5, with Cu from a lone unit capacitor in the
+       gain deck (doc/model.rst).
+     - model bench at tt, ss and ff (prints lag_ps, top_plate_ff, sample_noise_uv)
+   * - F6
+     - CI would not land on a 2-core machine: the previous landing's run took 268
+       CPU-minutes, about 134 min on two cores against CI's 120.
+     - major
+     - Decision windows only in the 11 comparing cycles at the widest spacing the trip
+       row accepts, looser control outside them (note "Whole-converter benches ran into
+       their time-outs", its later rounds).
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone; signoff/pending row
+       ci-run-time while it misses
+   * - F7
+     - The logic took 40 to 80 times the analog core's power: 568 uW at ss with default
+       activity and 1110 uW at tt with 88 pins annotated.
+     - major
+     - Clock gates written in the RTL as a latch and an AND for the engine, the result
+       registers and the UP/DN pairs, a clock tree of small buffers without latency
+       balancing, and power from a gate-level simulation of the routed netlist with
+       every pin annotated (note "Logic drew 40 to 80 times the analog core's power").
+     - flow bench, row logic_power (at most 100 uW at tt); the gate-level outputs are
+       compared with the RTL's on both stimuli
+   * - F8
+     - flow/run.py passed when 5_route_drc.rpt was missing.
+     - minor
+     - A missing report fails.
+     - tests/test_flow_run.py
+
+Review of the next two steps of the plan
+----------------------------------------
+
+A reviewer who had no part in them read the next two steps of the plan (decisions
+resolved in time with CI on two cores and the logic's power; the comparator and the
+pump drawn) with the netlists, the RTL and the kit's tt Liberty, and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Decision windows on all 16 cycles would cost about 1.6 whole-converter runs more
+       and break the 2-core budget. A 4 ns window at 100 ps ended inside the latch's
+       regeneration at ss, and the cal staircase went 1015, 1017, 1018, 1017, 1015, 1018.
+     - blocker
+     - Windows only in the 11 comparing cycles, each 6 ns long (the slowest decision
+       took 5.3 ns at ss), at 250 ps, the widest spacing tried that the trip row
+       accepts at every corner. A convert run at tt took 8.7 CPU-minutes against 13.5
+       under the old control, and a cal run at ss 13.7 against 21.5.
+     - trip bench at tt, ss and ff; cal bench at ss (the staircase rises one code at a
+       time, stair_falls 0); ``taskset -c 0,1 bash .ci/run``
+   * - G2
+     - Gated clocks could miss the entry to calibration, NMC_LOAD and the hand-back: a
+       second calibration would latch 144, and NMC_LOAD in normal mode would be lost.
+     - major
+     - The gates are written in the RTL, so every RTL simulation runs them. The
+       engine's enable covers cycle 15 in calibration or with a request, NMC_LOAD in
+       any cycle and a CAL_REQ edge. VALID, the synchroniser and the sequencer stay on
+       CLK.
+     - logic bench: two calibrations without reset, NMC_LOAD in all 16 cycles of
+       normal conversion and during calibration, VALID through a calibration, and a
+       check at every rising edge that no gated register needed to change behind a
+       closed gate; gate-level outputs against the RTL's in the flow bench
+   * - G3
+     - Gating the engine alone would leave the logic near 100 uW: 46 flops clocked every
+       cycle draw about 70 uW.
+     - major
+     - The bit and UP/DN registers are gated by position, in pairs, and the result
+       registers between conversions.
+     - flow bench, row logic_power
+   * - G4
+     - A planted comparator layout fault could escape its row, since the outputs are
+       read long after they switch.
+     - major
+     - Belongs to the drawn comparator, which is not built yet.
+     - not covered yet
+   * - G5
+     - Exact agreement does not follow from a 0.1 LSB11 trip-point tolerance: with
+       thresholds known that well, all 16 codes match about half the time.
+     - minor
+     - A differing input is allowed only within the trip-point tolerance of a
+       threshold, and each input's distance to its nearest threshold is printed.
+     - agree bench; doc/halved-step.rst
