@@ -25,10 +25,15 @@ export SETUP_SLACK_MARGIN = 0.1
 # branch to the clock gates' depth with a chain of buffers that toggled on every edge,
 # and rst_top, launched on the falling edge, then reached the DAC 0.63 ns late at ss.
 # The tree is built of clkbuf_2, since no branch has more than 23 sinks, and the resizer
-# sizes it afterwards (to clkbuf_4 throughout in the last run).
+# sizes it afterwards. Only clk and the engine and result clocks get a tree. Each pair
+# gate drives its six or seven flip-flops itself, where the tree builder would add three
+# buffers to every pair clock.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-    -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_4
+    -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_4 \
+    -clk_nets "clk engine_clk result_clk"
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY = 0.45
+# A denser block has shorter wires, and most of the logic's power charges wire. At 25 %
+# the right-hand pins also met the VSS stripe's vias on met3 and the router never cleared them.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6

@@ -224,7 +224,7 @@ module crucal_tb;
   // The gate-level netlist has no named state, so it runs without the trace.
 `ifndef GATE_LEVEL
   always @(posedge clk)
-    if (trace_fd != 0 && cal_busy && sar.phase == 4'd15)
+    if (trace_fd != 0 && cal_busy && sar.in_cycle[15])
       $fdisplay(trace_fd, "%0d %0d %0d %0d", cal_conversions, sar.mode, sar.bits, sar.count_total);
 `endif
 

@@ -202,10 +202,10 @@ module logic_tb;
           && {sar.start_word_next, sar.reset_tries_next, sar.previous_code_next, sar.running_sum_next,
               sar.count_length_next, sar.stair_length_next, sar.count_total_next, sar.last_count_next,
               sar.last_span_next, sar.nmc_sum_next, sar.cal_busy_next, sar.cal_done_next,
-              sar.cal_fail_next, sar.cal_en_next}
+              sar.cal_fail_next, sar.cal_en_next, sar.request_pending_next}
           !== {sar.start_word, sar.reset_tries, sar.previous_code, sar.running_sum, sar.count_length,
                sar.stair_length, sar.count_total, sar.last_count, sar.last_span, sar.nmc_sum,
-               sar.cal_busy, sar.cal_done, sar.cal_fail, sar.cal_en})
+               sar.cal_busy, sar.cal_done, sar.cal_fail, sar.cal_en, sar.request_pending})
         gate_misses++;
       for (int k = 0; k < 10; k++)
         if (!sar.pair_enable[k / 2]

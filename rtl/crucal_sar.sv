@@ -44,13 +44,19 @@ module crucal_sar #(
   localparam logic [2:0] RESET_TRIES = 3'd4;
   localparam logic [3:0] COUNTS = 4'd8;
 
+  // The phase counts in reflected Gray code, so that one flip-flop and few
+  // decoders move a cycle.
+  function automatic logic [3:0] gray(input int cycle);
+    return 4'(cycle ^ (cycle >> 1));
+  endfunction
+
   // The comparator reports one decision on a complementary pair. Only cmp_n
   // carries the bit, cmp_p is kept on the port list for the analog netlist.
   logic unused_cmp_p;
   assign unused_cmp_p = cmp_p;
 
   // STATE
-  logic [3:0]  phase;
+  logic [3:0]  phase;             // Gray code
   mode_t       mode;
   logic [10:0] bits;
   logic        cmp_enable;
@@ -66,6 +72,7 @@ module crucal_sar #(
 
   // NEXT STATE
   logic [3:0]  phase_next;
+  logic [15:0] in_cycle;          // one-hot decode of the phase
   mode_t       mode_next;
   logic [10:0] bits_next;
   logic [9:0]  up_hold;
@@ -87,6 +94,29 @@ module crucal_sar #(
   logic        cal_done_next;
   logic        cal_fail_next;
   logic        cal_en_next;
+
+  // PHASE
+  // An even code steps bit 0. An odd one steps the bit left of its lowest set bit,
+  // and bit 3 when that is the top bit or none (the wrap from 15 to 0).
+  logic phase_odd;
+
+  assign phase_odd = ^phase;
+
+  always_comb begin
+    phase_next = phase;
+    if (!phase_odd)
+      phase_next[0] = ~phase[0];
+    else if (phase[0])
+      phase_next[1] = ~phase[1];
+    else if (phase[1])
+      phase_next[2] = ~phase[2];
+    else
+      phase_next[3] = ~phase[3];
+  end
+
+  always_comb
+    for (int k = 0; k < 16; k++)
+      in_cycle[k] = (phase == gray(k));
 
   // CAL REQUEST SYNC
   logic request_edge;
@@ -134,13 +164,18 @@ module crucal_sar #(
   localparam logic [10:0] CODE_LOW  = 11'd31;      // every MSB pair DN, LSB array up
   localparam logic [10:0] CODE_HIGH = 11'd2016;    // every MSB pair UP, LSB array down
 
+  logic [10:0] result_code;
   logic [10:0] used_code;
   logic [12:0] correction;
   logic signed [15:0] scaled;
   logic signed [11:0] rounded;
   logic [9:0]  dout_next;
 
-  assign used_code  = (bits < CODE_LOW) ? CODE_LOW : (bits > CODE_HIGH) ? CODE_HIGH : bits;
+  // The correction sees the code only in cycle 15, where it is published, and not the
+  // bits as they settle in cycles 4 to 14.
+  assign result_code = in_cycle[15] ? bits : 11'd0;
+  assign used_code   = (result_code < CODE_LOW) ? CODE_LOW :
+                       (result_code > CODE_HIGH) ? CODE_HIGH : result_code;
   assign correction = nmc_sum * used_code[10:6];
   assign scaled  = $signed({2'b00, used_code, 3'b000}) - $signed({3'b000, correction}) + 16'sd8;
   assign rounded = 12'(scaled >>> 4);
@@ -149,7 +184,6 @@ module crucal_sar #(
 
   // SEQUENCER AND CALIBRATION
   always_comb begin
-    phase_next           = phase + 4'd1;
     mode_next            = mode;
     bits_next            = bits;
     up_hold              = up;
@@ -181,22 +215,22 @@ module crucal_sar #(
 
     // Bit decisions, cycles 4 to 14
     for (int k = 0; k < 11; k++)
-      if (phase == 4'(14 - k))
+      if (in_cycle[14 - k])
         bits_next[k] = cmp_n;
 
     for (int k = 0; k < 10; k++)
-      if (phase == 4'(13 - k)) begin
+      if (in_cycle[13 - k]) begin
         up_hold[k] = cmp_n;
         dn_hold[k] = ~cmp_n;
       end
 
-    if (phase == 4'd3 || phase == 4'd14) begin
+    if (in_cycle[3] || in_cycle[14]) begin
       up_hold = '0;
       dn_hold = '0;
     end
 
     // Detection step, cycle 15
-    if (phase == 4'd15) begin
+    if (in_cycle[15]) begin
       case (mode)
         MODE_NORMAL: begin
           if (request) begin
@@ -278,7 +312,7 @@ module crucal_sar #(
   logic        start_load;
   logic [4:0]  start_magnitude;
 
-  assign start_load      = (phase == 4'd15) && (mode_next == MODE_RESET);
+  assign start_load      = in_cycle[15] && (mode_next == MODE_RESET);
   assign start_magnitude = start_word_next[5] ? 5'(-start_word_next) : 5'(start_word_next);
   assign up_next = start_load ? {5'd0, start_word_next[5] ? 5'd0 : start_magnitude} : up_hold;
   assign dn_next = start_load ? {5'd0, start_word_next[5] ? start_magnitude : 5'd0} : dn_hold;
@@ -288,16 +322,18 @@ module crucal_sar #(
   // valid low whenever cal_busy is high.
   logic publish;
 
-  assign publish = (phase == 4'd15) && (mode == MODE_NORMAL) && (mode_next == MODE_NORMAL);
+  assign publish = in_cycle[15] && (mode == MODE_NORMAL) && (mode_next == MODE_NORMAL);
 
   // CLOCK GATES
   // Only the sequencer, the request synchroniser and VALID see every clock edge.
-  // The engine's registers move only at a detection step of a calibration, at the
-  // step that takes a request, on a request edge (which clears CAL_DONE and
-  // CAL_FAIL) and on NMC_LOAD. Each UP/DN pair and its bit decision move in their
-  // own cycle and at the clears of cycles 3 and 14; the low five pairs also take
-  // the start word in cycle 15. Two neighbouring pairs share a gate, because a gate
-  // costs about as much a cycle as a flip-flop and each gated clock gets its own tree.
+  // The engine's registers and the request flag move only at a detection step of a
+  // calibration, at the step that takes a request, on a request edge (which clears
+  // CAL_DONE and CAL_FAIL) and on NMC_LOAD. Each UP/DN pair and its bit decision
+  // move in their own cycle and at the clear of cycle 14. The low five pairs also
+  // take the start word in cycle 15 before a reset conversion and drop it in cycle 3
+  // of that conversion, and in every other conversion they are already clear there.
+  // Two neighbouring pairs share a gate, because a gate costs about as much a cycle
+  // as a flip-flop and each gated clock gets its own tree.
   logic       engine_enable;
   logic [4:0] pair_enable;
   logic [9:0] position_enable;
@@ -305,13 +341,12 @@ module crucal_sar #(
   logic       result_clk;
   wire  [4:0] pair_clk;
 
-  assign engine_enable = ((phase == 4'd15) && (mode != MODE_NORMAL || request))
-                         || nmc_load || request_edge;
+  assign engine_enable = (in_cycle[15] && (mode != MODE_NORMAL || request)) || nmc_load || request_edge;
 
   always_comb
     for (int k = 0; k < 10; k++)
-      position_enable[k] = (phase == 4'(13 - k)) || (phase == 4'd3) || (phase == 4'd14)
-                           || (k < 5 && phase == 4'd15);
+      position_enable[k] = in_cycle[13 - k] || in_cycle[14]
+                           || (k < 5 && (start_load || (in_cycle[3] && mode == MODE_RESET)));
 
   always_comb
     for (int j = 0; j < 5; j++)
@@ -323,22 +358,20 @@ module crucal_sar #(
   // FREE-RUNNING REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase           <= 4'd0;
+      phase           <= gray(0);
       mode            <= MODE_NORMAL;
       smp             <= 1'b1;
       pump            <= 1'b0;
       cmp_enable      <= 1'b0;
       request_sync    <= '0;
-      request_pending <= 1'b0;
       valid           <= 1'b0;
     end else begin
       phase           <= phase_next;
       mode            <= mode_next;
-      smp             <= (mode_next == MODE_NORMAL) && (phase_next <= 4'd3);
-      pump            <= (mode_next == MODE_STAIR) && (phase_next == 4'd1);
-      cmp_enable      <= (phase_next >= 4'd4) && (phase_next <= 4'd14);
+      smp             <= (mode_next == MODE_NORMAL) && (in_cycle[15] || in_cycle[0] || in_cycle[1] || in_cycle[2]);
+      pump            <= (mode_next == MODE_STAIR) && in_cycle[0];
+      cmp_enable      <= !(in_cycle[14] || in_cycle[15] || in_cycle[0] || in_cycle[1] || in_cycle[2]);
       request_sync    <= {request_sync[1:0], cal_req};
-      request_pending <= request_pending_next;
       valid           <= publish;
     end
   end
@@ -346,35 +379,37 @@ module crucal_sar #(
   // ENGINE REGISTERS
   always_ff @(posedge engine_clk or negedge rst_n) begin
     if (!rst_n) begin
-      start_word    <= START_RESET;
-      reset_tries   <= '0;
-      previous_code <= '0;
-      running_sum   <= '0;
-      count_length  <= '0;
-      stair_length  <= '0;
-      count_total   <= '0;
-      last_count    <= '0;
-      last_span     <= '0;
-      nmc_sum       <= NMC_RESET;
-      cal_busy      <= 1'b0;
-      cal_done      <= 1'b0;
-      cal_fail      <= 1'b0;
-      cal_en        <= 1'b0;
+      start_word      <= START_RESET;
+      reset_tries     <= '0;
+      previous_code   <= '0;
+      running_sum     <= '0;
+      count_length    <= '0;
+      stair_length    <= '0;
+      count_total     <= '0;
+      last_count      <= '0;
+      last_span       <= '0;
+      nmc_sum         <= NMC_RESET;
+      cal_busy        <= 1'b0;
+      cal_done        <= 1'b0;
+      cal_fail        <= 1'b0;
+      cal_en          <= 1'b0;
+      request_pending <= 1'b0;
     end else begin
-      start_word    <= start_word_next;
-      reset_tries   <= reset_tries_next;
-      previous_code <= previous_code_next;
-      running_sum   <= running_sum_next;
-      count_length  <= count_length_next;
-      stair_length  <= stair_length_next;
-      count_total   <= count_total_next;
-      last_count    <= last_count_next;
-      last_span     <= last_span_next;
-      nmc_sum       <= nmc_sum_next;
-      cal_busy      <= cal_busy_next;
-      cal_done      <= cal_done_next;
-      cal_fail      <= cal_fail_next;
-      cal_en        <= cal_en_next;
+      start_word      <= start_word_next;
+      reset_tries     <= reset_tries_next;
+      previous_code   <= previous_code_next;
+      running_sum     <= running_sum_next;
+      count_length    <= count_length_next;
+      stair_length    <= stair_length_next;
+      count_total     <= count_total_next;
+      last_count      <= last_count_next;
+      last_span       <= last_span_next;
+      nmc_sum         <= nmc_sum_next;
+      cal_busy        <= cal_busy_next;
+      cal_done        <= cal_done_next;
+      cal_fail        <= cal_fail_next;
+      cal_en          <= cal_en_next;
+      request_pending <= request_pending_next;
     end
   end
 
@@ -440,9 +475,9 @@ module crucal_sar #(
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       rst_top <= 1'b1;
-    else if (phase == 4'd15)
+    else if (in_cycle[15])
       rst_top <= (mode_next != MODE_STAIR);
-    else if (phase == 4'd3)
+    else if (in_cycle[3])
       rst_top <= 1'b0;
   end
 
