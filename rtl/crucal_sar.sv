@@ -96,30 +96,27 @@ module crucal_sar #(
   logic        cal_en_next;
 
   // PHASE
-  // Each half of the code is decoded on its own, so that a step of the counter moves
-  // two decoder lines on one side. The bit to step comes from the decoded cycle.
-  logic [3:0] phase_high;         // one-hot decode of phase[3:2]
-  logic [3:0] phase_low;          // one-hot decode of phase[1:0]
-  logic [3:0] phase_step;
+  // An even code steps bit 0. An odd one steps the bit left of its lowest set bit,
+  // and bit 3 when that is the top bit or none (the wrap from 15 to 0).
+  logic phase_odd;
 
-  always_comb
-    for (int i = 0; i < 4; i++) begin
-      phase_high[i] = (phase[3:2] == 2'(i));
-      phase_low[i]  = (phase[1:0] == 2'(i));
-    end
-
-  always_comb
-    for (int k = 0; k < 16; k++)
-      in_cycle[k] = phase_high[2'(gray(k) >> 2)] & phase_low[2'(gray(k))];
+  assign phase_odd = ^phase;
 
   always_comb begin
-    phase_step = '0;
-    for (int k = 0; k < 16; k++)
-      if (in_cycle[k])
-        phase_step = phase_step | (gray(k) ^ gray((k + 1) % 16));
+    phase_next = phase;
+    if (!phase_odd)
+      phase_next[0] = ~phase[0];
+    else if (phase[0])
+      phase_next[1] = ~phase[1];
+    else if (phase[1])
+      phase_next[2] = ~phase[2];
+    else
+      phase_next[3] = ~phase[3];
   end
 
-  assign phase_next = phase ^ phase_step;
+  always_comb
+    for (int k = 0; k < 16; k++)
+      in_cycle[k] = (phase == gray(k));
 
   // CAL REQUEST SYNC
   logic request_edge;
