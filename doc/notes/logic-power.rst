@@ -45,17 +45,18 @@ Fix
      - Enabled
    * - engine
      - start word, tries, previous code, sums, lengths, counts, NMC_SUM, CAL_BUSY,
-       CAL_DONE, CAL_FAIL, CAL_EN
+       CAL_DONE, CAL_FAIL, CAL_EN, the request flag (since the second round)
      - cycle 15 in calibration or with a request, NMC_LOAD, a CAL_REQ edge
    * - result
      - DRAW, DOUT
      - the publishing edge
    * - pair j (five)
      - UP/DN pairs 2j and 2j + 1 and their bit decisions (bit 0 with pair 0)
-     - their own two cycles, cycles 3 and 14, and cycle 15 for pairs 0 to 4
+     - their own two cycles and cycle 14; for pairs 0 to 4 also cycle 15 before a reset
+       conversion and cycle 3 of it (first round: cycles 3, 14 and 15 always)
 
 The sequencer (phase and mode), SMP, PUMP, the comparator enable, the CAL_REQ
-synchroniser, the request flag, VALID and the falling-edge RST_TOP stay on CLK.
+synchroniser, VALID and the falling-edge RST_TOP stay on CLK, 14 flip-flops in all.
 
 Results
   Each row is a run of ``python3 flow/run.py`` in our working copy, whose power comes
@@ -108,15 +109,106 @@ Results
   In every run the gate-level outputs matched the RTL's on every line of both
   stimuli. We did not run the ungated RTL through the gate-level measurement.
 
-  The logic is still above its 100 uW budget, so the row stands in the pending list. Of
-  the 122 uW, about 20 uW are the 15 flip-flops that stay on CLK, about 22 uW the three
+  After the first round the logic was still above its 100 uW budget. Of the 122 uW,
+  about 20 uW were the 15 flip-flops that stay on CLK, about 22 uW the three
   buffers at the root of the clock tree that feed them and the seven gates, and about
   8 uW the phase counter's adders and decoders. The next steps are a shallower root,
   a phase counter that changes one bit a cycle, and fewer free-running flip-flops. A
   larger sink cluster (``-sink_buffer_max_cap_derate 0.5``) left the tree and every
   figure unchanged.
 
+Second round
+  The rerun of the five-gate design (commit 210a872) in our working copy gave the same
+  122.41 uW. Its per-instance report put 18.5 uW in the three root buffers (14 uW of
+  it charging the two leaf nets), 12 uW in the three buffers that the tree builder
+  puts under every pair gate, about 5 uW in the phase counter's half adders, and
+  about 20 uW in the 15 free-running flip-flops. We changed the following:
+
+  - The phase counts in reflected Gray code, so one flip-flop moves a cycle and the
+    adder is gone. SMP, PUMP and the comparator enable are decoded from the present
+    cycle rather than the next phase, with the same timing.
+  - The output correction sees the code only in cycle 15, where it is published, and
+    zero otherwise. It no longer follows the bits as they settle in cycles 4 to 14.
+  - The request flag moved behind the engine gate. The logic bench's gate check now
+    covers it as well.
+  - The pair gates open in cycle 3 and cycle 15 only where the start word is taken or
+    dropped (see the table above).
+  - Only clk and the engine and result clocks get a tree (``-clk_nets``). Each pair
+    gate drives its own six or seven flip-flops.
+  - The floorplan went from 25 % to 40 % utilisation and placement density from 0.45
+    to 0.6 (die 164 um on a side, was 205 um).
+
+  Each row is a run of ``python3 flow/run.py`` on a copy of the working tree under our
+  build folder, with the stimuli of the first round.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Clock
+       - Registers
+       - Logic
+       - Total
+       - Calibration
+       - Setup / hold slack
+       - Flow CPU
+     * - five pair gates, rerun
+       - 42.17
+       - 38.93
+       - 41.31
+       - 122.41
+       - 119.41
+       - 0.130 / 0.172 ns
+       - 867 s
+     * - all of the above (commit fd98ed7)
+       - 29.88
+       - 32.23
+       - 35.10
+       - 97.20
+       - 107.01
+       - 0.222 / 0.151 ns
+       - 931 s
+     * - same, phase decoded in halves and stepped from the decoded cycle
+       - 30.11
+       - 31.54
+       - 36.51
+       - 98.16
+       - 107.49
+       - 0.023 / 0.163 ns
+       - see below
+
+  Both new runs routed with no DRC marker and no antenna net, and their gate-level
+  outputs matched the RTL on every line of both stimuli. The run of commit fd98ed7 is
+  the design as it stands, at 97.2 uW against the 100 uW budget.
+
+  What did not work:
+
+  - The RTL changes alone, and with ``-clk_nets``, at 25 % utilisation. Both runs were
+    stopped in detailed routing after 10 to 20 iterations at 5 and 6 markers. Every
+    marker was met3 spacing between a pin on the right edge (DOUT, NMC_SUM, NMC_IN)
+    and VSS, with the die at 206.7 um. We have no power figure for them.
+  - Decoding the phase in two halves and stepping it from the decoded cycle. It did not
+    lower the power and left 0.023 ns of setup slack, so it was reverted. This run was cut off after
+    the fill step by mistake and finished with the same make command and
+    ``flow/run.py --report``, so its CPU was not measured as one figure.
+  - Synthesis with ABC (area script) in place of ``-noabc``. It gave 14 % less cell
+    area, but at 40 % utilisation the router met the same right-edge spacing markers
+    (6, die 152 um) and the run was stopped without a figure.
+  - A single root buffer was not tried. The tree builder makes two levels for any net,
+    so the root would have to be a kit buffer written into the RTL, and the flow's
+    floorplan and timing-driven placement remove synthesised buffers. We did not check
+    whether such a buffer would survive.
+
+  The calibration is now above the conversion (107 against 97 uW), because the
+  engine's clock and datapath and the start-word loads only run in calibration. It has
+  no budget of its own.
+
+  The right-edge markers depend on where the VSS stripes fall against the die edge,
+  so any change to the die size can bring them back. Pin placement away from the
+  stripes would make the flow less fragile, and we have not tried it.
+
 Cost
   The gate-level runs and both power reports take about 10 CPU-seconds, so the flow
   bench stays near 13 CPU-minutes (777 to 808 s of CPU for the flow alone on a loaded
-  machine).
+  machine). The denser floorplan of the second round took 931 s where the rerun of the
+  first round's design took 867 s, both with another run beside them.
