@@ -176,10 +176,20 @@ Second round
        - 107.49
        - 0.023 / 0.163 ns
        - see below
+     * - commit fd98ed7 with placement density 0.7
+       - 30.70
+       - 32.22
+       - 35.55
+       - 98.47
+       - 108.23
+       - 0.078 / 0.116 ns
+       - 776 s
 
-  Both new runs routed with no DRC marker and no antenna net, and their gate-level
-  outputs matched the RTL on every line of both stimuli. The run of commit fd98ed7 is
-  the design as it stands, at 97.2 uW against the 100 uW budget.
+  The three new runs routed with no DRC marker and no antenna net, and their
+  gate-level outputs matched the RTL on every line of both stimuli. The run of commit
+  fd98ed7 is the design as it stands, at 97.2 uW against the 100 uW budget. A tighter
+  placement density did not help, and the spread of about 1 uW between these runs is
+  of the order of what placement alone moves.
 
   What did not work:
 
