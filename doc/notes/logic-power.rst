@@ -209,6 +209,10 @@ Second round
     floorplan and timing-driven placement remove synthesised buffers. We did not check
     whether such a buffer would survive.
 
+  With the RTL of commit fd98ed7 in d_cosim, ``signoff sim signoff/crucal.toml convert
+  --corner tt`` printed the same 16 raw codes as before (116 to 1936) and 13.671 uW
+  from VDDA and VCM, and the logic bench passed (failures 0, reset_x 0).
+
   The calibration is now above the conversion (107 against 97 uW), because the
   engine's clock and datapath and the start-word loads only run in calibration. It has
   no budget of its own.
