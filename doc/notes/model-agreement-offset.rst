@@ -32,9 +32,26 @@ Checked
   0.100 and 0.029 LSB11 from their thresholds, so the bench would pass with
   max_diff_lsb 1. The first lies on the tolerance itself.
 
+After the decision windows
+  With benches/decide.sp in every deck (agree bench by ``signoff sim`` on commit
+  f21d017, extracted array, schematic elsewhere) the offset deck reads -0.0005 LSB11
+  with a band of 0.013 LSB11 at tt and -0.003 LSB11 with a band of 0.012 LSB11 at ff.
+  At tt 15 of the 16 inputs agree exactly and x = +910 reads one code lower in
+  transistors, 0.002 LSB11 from the threshold between the two codes, so the bench
+  passes with max_diff_lsb 1.
+
 Not fixed
-  The agree bench fails at tt until the offset deck's band is narrower than
-  0.3 LSB11, which needs time points forced across each decision in the decks.
-  The gain deck costs 37 CPU-seconds at tt, the agree run at tt took 16.1
-  CPU-minutes and the model run 5.1 (``/usr/bin/time``, both at once on a shared
-  machine).
+  At ff three inputs differ by one code farther from the threshold between the two
+  codes than the trip-point tolerance: x = -300 reads one code higher in transistors
+  (0.109 LSB11 from that threshold), and x = +426 and x = +668 one code lower (0.170
+  and 0.143 LSB11). Two more differ within the tolerance (x = -784 and -542, 0.033 and
+  0.099 LSB11). The transistors read inputs of either sign nearer mid-scale than the
+  model does, by up to about 0.36 LSB11 where the convert deck's own distance to the
+  threshold is added, but not in proportion to the input, so it is not a gain error
+  alone. The gain deck read with its pattern held until just before cycle 14's CMP_CLK
+  edge, where the last bit is decided, moved each reading by less than 10 uV, so the
+  input gates' leak over a conversion does not explain it at the inputs the gain deck
+  uses. The cause is not found, and the row stands in signoff/pending.
+
+  The gain deck costs 37 CPU-seconds at tt. The agree runs took 12.4 CPU-minutes at tt
+  and 11.6 at ff (``/usr/bin/time``, with other runs on the machine).
