@@ -14,8 +14,9 @@ WIDTH = 6.0            # ns, from the CLK fall to the end of the slowest regener
 LEAD = 0.05            # ns
 
 # The windows hold the decisions, so the rest of each deck can run trapezoidal steps with
-# trtol 7 and a 0.1 pC charge tolerance. xtrtol keeps trtol at 7 beside d_cosim.
-OPTIONS = ".options method=trap xtrtol=7 trtol=7 chgtol=1e-13"
+# trtol 15, a relative tolerance of 0.2 % and a 0.1 pC charge tolerance. xtrtol keeps
+# trtol at 15 beside d_cosim.
+OPTIONS = ".options method=trap xtrtol=15 trtol=15 reltol=2e-3 chgtol=1e-13"
 
 
 def window(start, spacing=SPACING, width=WIDTH):

@@ -113,12 +113,14 @@ let slowest = 0
 
 * DECK'S OWN STEP CONTROL, THEN 10 PS
 * The reference takes 9.9 ps: on a 10 ps grid ngspice lands 5 ps short of the CMP_CLK
-* corners and stops with a timestep too small.
+* corners and stops with a timestep too small. It also goes back to ngspice's own trtol
+* and relative tolerance, so the row judges the included tolerances as well as the step.
 let run = 0
 while run < 2
   if run = 0
     tran 1n 1093.75n
   else
+    option trtol=7 xtrtol=7 reltol=1e-3
     tran 1n 1093.75n 0 9.9p
   end
   let half = v(vdda)[0] / 2

@@ -137,3 +137,49 @@ Next
   - The offset row runs 15 samples of a 1.67 us deck of the whole core. A comparator
     on a lumped load would cost less, but it would no longer see its own top plates.
   - The whole-converter decks still spend their time at the clock edges (above).
+
+Third round: step control outside the decision windows
+  The decision windows (note "Comparator decisions followed the time step") brought the
+  run back over budget: ripple 20.1 CPU-minutes at tt, cal 13.7 at ss, convert 8.7 at
+  tt, about 270 CPU-minutes for the whole sign-off. The windows stay as they are, so
+  only the control outside them, the devices and the lengths were open.
+
+  We cut the ripple deck as signoff writes it at ss to 2.2 us (the two clean
+  conversions and two rippled ones) and ran it directly with ngspice and ``rusage all``,
+  with our three runs and other workers' runs on the 8-core machine. Under the committed
+  control (trapezoidal, trtol 7, chgtol 0.1 pC) the cut took 103 CPU-seconds for 11764
+  accepted and 1330 rejected time points, 44822 iterations and 70 s of device loading.
+  Half of the accepted points lie inside the windows, about 22 a nanosecond where the
+  corners come four a nanosecond. After each breakpoint ngspice restarts at first order
+  with a tenth of the distance to the next corner as its step, so every 250 ps corner
+  costs four or five points whatever the tolerances. A quarter of the points lie in the
+  3 ns after each CLK rise (clock buffer, bridges, drivers and the DAC settling), and the
+  rest are spread over the quiet parts of the cycle and the ripple's own edges. The
+  comparing cycles take 600 to 670 points each against 200 to 280 in cycles 1 to 3.
+
+  ==========================================  ===========  ========  ========  ==========
+  Control outside the windows (2.2 us cut)    CPU-seconds  Accepted  Rejected  Iterations
+  ==========================================  ===========  ========  ========  ==========
+  trtol 7 (committed before)                  103          11764     1330      44822
+  trtol 15                                    92           9933      775       37752
+  trtol 25                                    91           8924      372       33504
+  trtol 15, reltol 0.2 %                      74           8407      242       30936
+  trtol 25, reltol 0.3 %                      54           7748      95        28721
+  ==========================================  ===========  ========  ========  ==========
+
+  Each setting kept xtrtol equal to trtol and the 0.1 pC charge tolerance, and every cut
+  read a clean code of 460. The relative tolerance, not trtol, cuts the iterations, since
+  it also loosens the Newton convergence test. We took trtol 15 with reltol 0.2 %
+  (decide.sp) as the smaller step of the two that paid.
+
+  The whole ripple deck at ss took 16.7 CPU-minutes under the committed control
+  (``signoff sim``, 16.7 min of wall time) and 8.0 under trtol 15 and reltol 0.2 %
+  (the same run.sp with the options line changed, run directly with ngspice). Both read a
+  clean code of 460 and a ripple figure of 0 LSB. The committed deck had no margin at ss
+  against the 15 min a run may take; the new one has about half of it to spare.
+
+  The trip bench's reference used to run under the included options with a 9.9 ps
+  step, so a looser reltol would have loosened the reference as well. It now resets
+  trtol, xtrtol and reltol to 7, 7 and 0.1 % before the reference run, which is the
+  reference as it was. With the new options the row read 0 LSB11 at tt, ss and ff
+  (``signoff sim ... trip``, 0.49, 0.56 and 0.72 CPU-minutes).
