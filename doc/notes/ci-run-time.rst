@@ -183,3 +183,45 @@ Third round: step control outside the decision windows
   trtol, xtrtol and reltol to 7, 7 and 0.1 % before the reference run, which is the
   reference as it was. With the new options the row read 0 LSB11 at tt, ss and ff
   (``signoff sim ... trip``, 0.49, 0.56 and 0.72 CPU-minutes).
+
+  The convert deck at tt under the new options (``signoff sim``, with our two other
+  runs and other workers' runs beside it) took 5.5 CPU-minutes, against 8.7 recorded for
+  the committed windows in the decision note (not rerun here). It read 116, 238, 360,
+  482, 603, 725, 847, 968, 1096, 1205, 1327, 1449, 1570, 1692, 1814 and 1935, and a power
+  of 13.52 uW (13.42 before). Two codes moved by one. x = -300 (724 to 725) lies 0.093 mV
+  from a threshold in this run and 0.034 mV in the halved-step run on commit 930fb1f,
+  which read 725 as well. x = -542 (481 to 482) lies 0.205 mV from a threshold in this
+  run and 0.152 mV in the halved-step run, about 0.1 LSB11, and the old Gear decks read
+  482 there too. Both inputs are ones whose code already followed the step pattern.
+
+  The cal deck at ss under the new options took 6.6 CPU-minutes, against 13.7 recorded
+  in the decision note. It recovered 6 against the DAC's own 6 (stair_falls 0): the
+  staircase read 1015, climbed one code at a time to 1020 with one to three conversions
+  on each code, and jumped by 7 to 1027. The trip row, the convert codes and the
+  staircase hold, so the new options stay in decide.sp, where the convert, cal, ripple
+  and offset decks take them.
+
+  The pump deck does not include decide.sp and has no comparison to protect, so it was
+  tried on its own. One deck of sample 1 at tt, as signoff writes it, ran directly with
+  ngspice and ``rusage all``:
+
+  ====================================  ===========  ========  ========  ========  ========
+  Control (all with chgtol 0.1 pC)      CPU-seconds  Accepted  Rejected  Least     Greatest
+  ====================================  ===========  ========  ========  ========  ========
+  trtol 7 (committed)                   85           5798      1506      0.35821   0.38181
+  trtol 15                              51           4565      852       0.34746   0.39657
+  trtol 25                              56           3510      548       0.31333   0.42625
+  reltol 0.2 %                          53           4777      1055      0.35618   0.39298
+  trtol 15, reltol 0.2 %                55           2951      297       0.34679   0.38285
+  ====================================  ===========  ========  ========  ========  ========
+
+  Steps are in LSB11. Every looser setting moved the least or the greatest step by more
+  than 0.01 LSB11 (reltol 0.2 % alone moved the greatest by 0.011), so the pump deck keeps
+  its control. The 64 pulses take about 880 iterations each, and the charge that each
+  pulse moves follows the truncation error of the pump's own edges. The ten samples at tt
+  took 18.7 CPU-minutes under ``signoff sim`` (1.9 a run, with two other runs beside them).
+
+  Not run with the new options: the convert deck at ss and ff, the cal deck at tt and ff,
+  the ripple deck at tt and ff, the offset deck and the agree bench, which compares the
+  model with the convert codes and may see the two moved codes. A clean-clone CI run
+  has not been made.
