@@ -175,8 +175,8 @@ Third round: step control outside the decision windows
   The whole ripple deck at ss took 16.7 CPU-minutes under the committed control
   (``signoff sim``, 16.7 min of wall time) and 8.0 under trtol 15 and reltol 0.2 %
   (the same run.sp with the options line changed, run directly with ngspice). Both read a
-  clean code of 460 and a ripple figure of 0 LSB. The committed deck had no margin at ss
-  against the 15 min a run may take; the new one has about half of it to spare.
+  clean code of 460 and a ripple figure of 0 LSB. The committed deck ran over the 15 min a run
+  may take at ss, and the new one ends about 7 min short of it.
 
   The trip bench's reference used to run under the included options with a 9.9 ps
   step, so a looser reltol would have loosened the reference as well. It now resets

@@ -10,8 +10,11 @@ control everywhere else:
   of cycles 4 to 14, and repeats every 500 ns conversion frame (``td`` and ``r``), so
   ngspice sets a breakpoint at each corner. Cycles 0 to 3 and 15 have no window.
 - The offset deck gets the same window after each of its own 40 CMP_CLK rises.
-- Outside the windows every such deck runs trapezoidal steps with trtol 7 (xtrtol 7
-  under d_cosim) and a charge tolerance of 0.1 pC, in place of Gear with trtol 10.
+- Outside the windows every such deck runs trapezoidal steps with trtol 15 (xtrtol 15
+  under d_cosim), a relative tolerance of 0.2 % and a charge tolerance of 0.1 pC, in
+  place of Gear with trtol 10. The tables below were measured with trtol 7 and the
+  default relative tolerance, and the later change is in the note "Whole-converter
+  benches ran into their time-outs" (third round).
 
 Cause
 -----
@@ -41,7 +44,7 @@ a side from the bottom plates, 14 fF between the plates and 43 fF to ground), it
 outputs into the logic's input bridges, and CMP_CLK at the converter's timing. The
 bottom plates step through 22 levels from -3 to +3 LSB11, down to +/-0.01 LSB11 about
 zero, one a decision. The deck runs under the included step control and then with a
-9.9 ps largest step, and the row (trip_point_step_control, at most 0.1 LSB11 at tt, ss
+9.9 ps largest step, trtol 7 and a relative tolerance of 0.1 %, and the row (trip_point_step_control, at most 0.1 LSB11 at tt, ss
 and ff) takes the largest distance from the reference's trip point of a level where the
 two runs decide differently. The reference must trip once inside the sweep, or no
 figure is printed. With a 10 ps largest step ngspice stopped with a timestep too small
