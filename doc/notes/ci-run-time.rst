@@ -221,7 +221,15 @@ Third round: step control outside the decision windows
   pulse moves follows the truncation error of the pump's own edges. The ten samples at tt
   took 18.7 CPU-minutes under ``signoff sim`` (1.9 a run, with two other runs beside them).
 
-  Not run with the new options: the convert deck at ss and ff, the cal deck at tt and ff,
-  the ripple deck at tt and ff, the offset deck and the agree bench, which compares the
+  Three more ``signoff sim`` runs went side by side under the new options. The ripple
+  deck at tt took 10.3 CPU-minutes (20.1 recorded in the decision note) and read a clean
+  code of 460 and a ripple figure of 0 LSB. The cal deck at ff took 7.2 (13.1 recorded)
+  and recovered 6 against 6 with no fall. The convert deck at ff took 5.7 (10.4 recorded)
+  and read 116, 238, 360, 482, 603, 724, 847, 968, 1096, 1205, 1327, 1449, 1570, 1691,
+  1814 and 1935 with a power of 18.34 uW (18.21 before). The ff codes of the committed
+  windows were not recorded, so they are not compared here.
+
+  Not run with the new options: the convert deck at ss, the cal deck at tt, the ripple
+  deck at ff, the offset deck and the agree bench, which compares the
   model with the convert codes and may see the two moved codes. A clean-clone CI run
   has not been made.
