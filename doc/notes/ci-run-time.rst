@@ -137,3 +137,99 @@ Next
   - The offset row runs 15 samples of a 1.67 us deck of the whole core. A comparator
     on a lumped load would cost less, but it would no longer see its own top plates.
   - The whole-converter decks still spend their time at the clock edges (above).
+
+Third round: step control outside the decision windows
+  The decision windows (note "Comparator decisions followed the time step") brought the
+  run back over budget: ripple 20.1 CPU-minutes at tt, cal 13.7 at ss, convert 8.7 at
+  tt, about 270 CPU-minutes for the whole sign-off. The windows stay as they are, so
+  only the control outside them, the devices and the lengths were open.
+
+  We cut the ripple deck as signoff writes it at ss to 2.2 us (the two clean
+  conversions and two rippled ones) and ran it directly with ngspice and ``rusage all``,
+  with our three runs and other workers' runs on the 8-core machine. Under the committed
+  control (trapezoidal, trtol 7, chgtol 0.1 pC) the cut took 103 CPU-seconds for 11764
+  accepted and 1330 rejected time points, 44822 iterations and 70 s of device loading.
+  Half of the accepted points lie inside the windows, about 22 a nanosecond where the
+  corners come four a nanosecond. After each breakpoint ngspice restarts at first order
+  with a tenth of the distance to the next corner as its step, so every 250 ps corner
+  costs four or five points whatever the tolerances. A quarter of the points lie in the
+  3 ns after each CLK rise (clock buffer, bridges, drivers and the DAC settling), and the
+  rest are spread over the quiet parts of the cycle and the ripple's own edges. The
+  comparing cycles take 600 to 670 points each against 200 to 280 in cycles 1 to 3.
+
+  ==========================================  ===========  ========  ========  ==========
+  Control outside the windows (2.2 us cut)    CPU-seconds  Accepted  Rejected  Iterations
+  ==========================================  ===========  ========  ========  ==========
+  trtol 7 (committed before)                  103          11764     1330      44822
+  trtol 15                                    92           9933      775       37752
+  trtol 25                                    91           8924      372       33504
+  trtol 15, reltol 0.2 %                      74           8407      242       30936
+  trtol 25, reltol 0.3 %                      54           7748      95        28721
+  ==========================================  ===========  ========  ========  ==========
+
+  Each setting kept xtrtol equal to trtol and the 0.1 pC charge tolerance, and every cut
+  read a clean code of 460. The relative tolerance, not trtol, cuts the iterations, since
+  it also loosens the Newton convergence test. We took trtol 15 with reltol 0.2 %
+  (decide.sp) as the smaller step of the two that paid.
+
+  The whole ripple deck at ss took 16.7 CPU-minutes under the committed control
+  (``signoff sim``, 16.7 min of wall time) and 8.0 under trtol 15 and reltol 0.2 %
+  (the same run.sp with the options line changed, run directly with ngspice). Both read a
+  clean code of 460 and a ripple figure of 0 LSB. The committed deck ran over the 15 min a run
+  may take at ss, and the new one ends about 7 min short of it.
+
+  The trip bench's reference used to run under the included options with a 9.9 ps
+  step, so a looser reltol would have loosened the reference as well. It now resets
+  trtol, xtrtol and reltol to 7, 7 and 0.1 % before the reference run, which is the
+  reference as it was. With the new options the row read 0 LSB11 at tt, ss and ff
+  (``signoff sim ... trip``, 0.49, 0.56 and 0.72 CPU-minutes).
+
+  The convert deck at tt under the new options (``signoff sim``, with our two other
+  runs and other workers' runs beside it) took 5.5 CPU-minutes, against 8.7 recorded for
+  the committed windows in the decision note (not rerun here). It read 116, 238, 360,
+  482, 603, 725, 847, 968, 1096, 1205, 1327, 1449, 1570, 1692, 1814 and 1935, and a power
+  of 13.52 uW (13.42 before). Two codes moved by one. x = -300 (724 to 725) lies 0.093 mV
+  from a threshold in this run and 0.034 mV in the halved-step run on commit 930fb1f,
+  which read 725 as well. x = -542 (481 to 482) lies 0.205 mV from a threshold in this
+  run and 0.152 mV in the halved-step run, about 0.1 LSB11, and the old Gear decks read
+  482 there too. Both inputs are ones whose code already followed the step pattern.
+
+  The cal deck at ss under the new options took 6.6 CPU-minutes, against 13.7 recorded
+  in the decision note. It recovered 6 against the DAC's own 6 (stair_falls 0): the
+  staircase read 1015, climbed one code at a time to 1020 with one to three conversions
+  on each code, and jumped by 7 to 1027. The trip row, the convert codes and the
+  staircase hold, so the new options stay in decide.sp, where the convert, cal, ripple
+  and offset decks take them.
+
+  The pump deck does not include decide.sp and has no comparison to protect, so it was
+  tried on its own. One deck of sample 1 at tt, as signoff writes it, ran directly with
+  ngspice and ``rusage all``:
+
+  ====================================  ===========  ========  ========  ========  ========
+  Control (all with chgtol 0.1 pC)      CPU-seconds  Accepted  Rejected  Least     Greatest
+  ====================================  ===========  ========  ========  ========  ========
+  trtol 7 (committed)                   85           5798      1506      0.35821   0.38181
+  trtol 15                              51           4565      852       0.34746   0.39657
+  trtol 25                              56           3510      548       0.31333   0.42625
+  reltol 0.2 %                          53           4777      1055      0.35618   0.39298
+  trtol 15, reltol 0.2 %                55           2951      297       0.34679   0.38285
+  ====================================  ===========  ========  ========  ========  ========
+
+  Steps are in LSB11. Every looser setting moved the least or the greatest step by more
+  than 0.01 LSB11 (reltol 0.2 % alone moved the greatest by 0.011), so the pump deck keeps
+  its control. The 64 pulses take about 880 iterations each, and the charge that each
+  pulse moves follows the truncation error of the pump's own edges. The ten samples at tt
+  took 18.7 CPU-minutes under ``signoff sim`` (1.9 a run, with two other runs beside them).
+
+  Three more ``signoff sim`` runs went side by side under the new options. The ripple
+  deck at tt took 10.3 CPU-minutes (20.1 recorded in the decision note) and read a clean
+  code of 460 and a ripple figure of 0 LSB. The cal deck at ff took 7.2 (13.1 recorded)
+  and recovered 6 against 6 with no fall. The convert deck at ff took 5.7 (10.4 recorded)
+  and read 116, 238, 360, 482, 603, 724, 847, 968, 1096, 1205, 1327, 1449, 1570, 1691,
+  1814 and 1935 with a power of 18.34 uW (18.21 before). The ff codes of the committed
+  windows were not recorded, so they are not compared here.
+
+  Not run with the new options: the convert deck at ss, the cal deck at tt, the ripple
+  deck at ff, the offset deck and the agree bench, which compares the
+  model with the convert codes and may see the two moved codes. A clean-clone CI run
+  has not been made.
