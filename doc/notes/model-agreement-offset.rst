@@ -41,17 +41,21 @@ After the decision windows
   passes with max_diff_lsb 1.
 
 Not fixed
-  At ff three inputs differ by one code farther from the threshold between the two
-  codes than the trip-point tolerance: x = -300 reads one code higher in transistors
-  (0.109 LSB11 from that threshold), and x = +426 and x = +668 one code lower (0.170
-  and 0.143 LSB11). Two more differ within the tolerance (x = -784 and -542, 0.033 and
-  0.099 LSB11). The transistors read inputs of either sign nearer mid-scale than the
-  model does, by up to about 0.36 LSB11 where the convert deck's own distance to the
-  threshold is added, but not in proportion to the input, so it is not a gain error
-  alone. The gain deck read with its pattern held until just before cycle 14's CMP_CLK
-  edge, where the last bit is decided, moved each reading by less than 10 uV, so the
-  input gates' leak over a conversion does not explain it at the inputs the gain deck
-  uses. The cause is not found, and the row stands in signoff/pending.
+  At ff some inputs differ by one code farther from the threshold between the two
+  codes than the trip-point tolerance. On commit f21d017 (trtol 7 outside the windows)
+  x = -300 read one code higher in transistors (0.109 LSB11 from that threshold), and
+  x = +426 and x = +668 one code lower (0.170 and 0.143 LSB11). Under the looser
+  control of the third round in note "Whole-converter benches ran into their
+  time-outs" (trtol 15, reltol 0.2 %, commit 9654053) x = -542 reads one
+  code higher (0.131 LSB11) and x = +668 one code lower (0.119 LSB11), while tt passes
+  with two inputs inside the tolerance (0.066 and 0.029 LSB11) and ss agrees on all 16.
+  The transistors read inputs of either sign nearer mid-scale than the model does,
+  but not in proportion to the input, so it is not a gain error alone. The gain deck
+  read with its pattern held until just before cycle 14's CMP_CLK edge, where the last
+  bit is decided, moved each reading by less than 10 uV, so the input gates' leak over
+  a conversion does not explain it at the inputs the gain deck uses. The cause is not
+  found, and the row stands in signoff/pending.
 
-  The gain deck costs 37 CPU-seconds at tt. The agree runs took 12.4 CPU-minutes at tt
-  and 11.6 at ff (``/usr/bin/time``, with other runs on the machine).
+  The gain deck costs 37 CPU-seconds at tt. Under the looser control the agree runs
+  took 7.1, 7.5 and 7.5 CPU-minutes at tt, ss and ff (``/usr/bin/time``, with other
+  runs on the machine).

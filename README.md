@@ -100,14 +100,29 @@ cal-mismatch` run the DAC, pump and calibration rows with more samples outside C
   model's thresholds, and it fails without a figure when the offset deck's decision
   band is wider than 0.3 LSB11 or when an input differs farther than 0.1 LSB11 (the
   trip point's tolerance) from the threshold between the two codes.
+- Every deck in which the comparator decides includes benches/decide.sp (written by
+  benches/decide.py). It forces a time point every 250 ps for 6 ns after each
+  comparing CLK fall and runs looser trapezoidal steps elsewhere. The trip bench holds
+  the comparator's trip point on its converter load under that control within
+  0.1 LSB11 of a run with a 9.9 ps largest step, at tt, ss and ff (note "Comparator
+  decisions followed the time step"). `make halved-step` records the convert deck
+  with the forced step halved (doc/halved-step.rst).
 - The logic bench (model/logic_tb.sv) checks the staircase deltas, CAL_REQ in every
   cycle, RST_N in every calibration state, offsets of +/-10 mV, the overrun to
-  CAL_FAIL, VALID while busy and inputs beyond full scale. The Icarus reset test counts
-  unknown outputs after reset.
+  CAL_FAIL, VALID while busy, inputs beyond full scale, two calibrations without reset,
+  NMC_LOAD in both modes, and at every rising edge that no gated register needed to
+  change behind a closed clock gate. The Icarus reset test counts unknown outputs
+  after reset.
+- crucal_sar gates the clocks of the detection engine, the result registers and the
+  UP/DN pairs with latch-and-AND gates written in the RTL, and counts its phase in Gray
+  code (note "Logic drew 40 to 80 times the analog core's power").
 - flow/ runs the stock OpenROAD flow on crucal_sar for sky130hd with the slow and fast
   Liberty and a 5 % derate. Its SDC times cmp_p and cmp_n from the falling edge of CLK
   by the comparator's decision time at ss, declares cmp_clk a generated clock, and holds
-  the DAC and pump controls to the DAC's settling time.
+  the DAC and pump controls to the DAC's settling time. The flow bench then simulates
+  the routed netlist with the kit's cell models in Icarus, driven by the model, checks
+  its outputs against the RTL's, and reads every net's activity into OpenSTA for the
+  logic's power.
 - Four planted faults: the P-side 16 Cu input PMOS on the wrong phase (settling), input
   gates a quarter as wide (model SNDR), a count stored as delta (logic bench), and the
   bridge capacitor drawn at unit size (LVS, signoff/carray.toml). All four were caught
