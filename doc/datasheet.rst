@@ -269,41 +269,62 @@ Comparator offset
 -----------------
 
 The offset is untrimmed. The offset bench sweeps the top plates of the whole converter
-slowly through the comparator's trip point and reads it as a top-plate difference; the
-calibration's reset conversions absorb it, and the project row holds it within the 25
-LSB-array units that the start word can take back. From five fixed-seed mismatch
-samples at each corner (extracted array, schematic comparator):
+slowly through the comparator's trip point and reads it as a top-plate difference, with
+time points forced across each decision (benches/decide.sp). The calibration's reset
+conversions absorb it, and the project row holds it within the 25 LSB-array units that
+the start word can take back. signoff seeds a mismatch sample by its number alone, so
+the five samples are five draws, each simulated at tt, ss and ff. The figures come
+from the clean-clone CI run of commit 334a964 on six cores (extracted array, schematic
+comparator).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Without mismatch (mV)
-     - Samples: least to greatest (mV)
-     - Mean, sigma of the samples (mV)
-     - Largest, LSB-array units
-   * - tt
-     - +1.42
-     - -6.68 to +0.17
-     - -3.95, 2.57
-     - 3.71
-   * - ss
-     - +0.82
-     - -3.50 to +0.37
-     - -1.81, 1.70
-     - 2.14
-   * - ff
-     - -0.03
-     - -6.58 to -0.59
-     - -2.88, 2.31
-     - 3.37
+   * - Draw
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - 1
+     - -4.90
+     - -4.96
+     - -4.83
+   * - 2
+     - -4.87
+     - -4.94
+     - -3.37
+   * - 3
+     - -3.43
+     - -3.48
+     - -2.27
+   * - 4
+     - -6.68
+     - -6.78
+     - -8.73
+   * - 5
+     - +0.21
+     - +0.04
+     - +0.01
+   * - Mean, sigma of the five draws
+     - -3.94, 2.59
+     - -4.02, 2.55
+     - -3.84, 3.26
+   * - Without mismatch (model bench's offset deck)
+     - +0.05
+     - -0.01
+     - -0.06
 
-Over all 15 samples the mean is -2.9 mV and the sigma 2.3 mV. A positive offset reads 1
-with the plates level. The sweep is cubic and finest near zero, and the decisions
-scatter over up to a few mV about the trip point in some samples (8.9 mV in one at ss),
-so each figure is the middle of that band. Five samples a corner say little about the
-tails; the mean of the samples lies well away from the runs without mismatch, which we
-have not explained.
+The standard error of a sigma from five draws is about a third of it (0.9 mV at tt), so
+the sigma is known only to within about 1 mV. The largest offset, draw 4 at ff, is 4.47
+LSB-array units. A positive offset reads 1 with the plates level. Each figure is the
+middle of the band between the last decision that reads 1 and the first that reads 0,
+and that band is the cubic sweep's own step at the offset (0.02 to 2.4 mV).
+
+The mean of the five draws lies about 3.4 standard errors below the runs without
+mismatch at every corner, and it did not move when the decisions were resolved in time
+(the draws read -6.68 to +0.17 mV at tt under the old step control). The runs without
+mismatch read within 0.06 mV of zero under the forced steps, where they read +1.42,
++0.82 and -0.03 mV before. Why four of five draws fall 3 to 9 mV below zero is not
+explained.
 
 Power
 -----
@@ -315,29 +336,36 @@ Power
      - Power
      - Source
    * - VDDA: comparator, DAC references, pump, sampling drivers of SMPB
-     - 14.0 uW
+     - 13.8 uW
      - convert bench at tt, extracted
    * - VCM: the DAC's mid level
      - -0.25 uW (VCM takes current back)
      - convert bench at tt, extracted
    * - VDDD: DAC drivers, SMPD and reset drivers, clock buffer
-     - 4.0 uW
+     - 4.2 uW
      - convert bench at tt, extracted
-   * - Logic, crucal_sar at 32 MHz
-     - 1110 uW at tt from the activity of 256 recorded conversions; 568 uW at ss with the flow's default activity
-     - flow (report_power on the routed netlist)
+   * - Logic, crucal_sar at 32 MHz, normal conversion of a sine near fs/2 at -1 dBFS
+     - 97.2 uW at tt (clock tree and gates 29.9, registers 32.2, logic 35.1); 107.0 uW over a calibration
+     - flow bench: gate-level run of the routed netlist, every net's activity into report_power with the tt Liberty
 
-The specification's power row counts VDDA and VCM, 13.8 uW at tt against 300 uW. The
-logic dominates: it holds 128 flip-flops on the 32 MHz clock, and the flow added 83
-delay buffers for hold at the fast corner. The convert bench runs the logic in d_cosim,
-so its VDDD figure holds no logic.
+Every figure comes from the clean-clone CI run of commit 334a964 on six cores, the
+supplies from the convert bench (extracted array) and the logic from the flow bench. The specification's power row counts VDDA and VCM, 13.5 uW at
+tt against 300 uW in the run of 334a964. The logic still dominates, although its
+engine, result registers and UP/DN pairs run on gated clocks (note "Logic drew 40 to 80
+times the analog core's power"). The convert bench runs the logic in d_cosim, so its
+VDDD figure holds no logic.
+
+With every supply the converter takes about 115 uW at tt (13.5 uW from VDDA and VCM,
+4.2 uW of drivers and 97.2 uW of logic). With the model's SNDR of 57.8 dB at tt (ENOB
+9.31) and 2 MS/s, the Walden figure of merit P / (2^ENOB fs) is about 90 fJ a
+conversion step, of which the logic is 85 %.
 
 Area
 ----
 
 The drawn crucal_carray is 101.2 x 59.9 um (6063 um2), both sides with their dummy ring
 (layout/carray.py, DRC clean and LVS matched in signoff/carray.toml). The other analog
-blocks are schematics and are not drawn yet. The logic is placed and routed by the flow at 25 % utilisation.
+blocks are schematics and are not drawn yet. The logic is placed and routed by the flow at 40 % utilisation.
 
 .. image:: carray_layout.png
 

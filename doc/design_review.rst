@@ -386,8 +386,9 @@ forced across each comparison, and converted a coherent sine in transistors at f
        and a 0.1 pC charge tolerance elsewhere. The slowest decision (0.01 LSB11) took
        5.3 ns at ss (note "Comparator decisions followed the time step").
      - trip bench, row trip_point_step_control (at most 0.1 LSB11 at tt, ss and ff; it
-       fails at all three under the old control); ``make halved-step`` (doc/halved-step.rst,
-       1 of 16 codes moved, on the input 0.034 mV from a threshold)
+       fails at all three under the old control, and read 0 at all three in the
+       clean-clone CI run of 334a964); ``make halved-step`` (doc/halved-step.rst, no code
+       moved on commit 9654053)
    * - F2
      - The agreement row was met on the offset deck's numerical offset (+1.42 mV at
        tt): 10 of 16 inputs differed by 1, all with the model higher.
@@ -398,13 +399,16 @@ forced across each comparison, and converted a coherent sine in transistors at f
        band is wider than 0.3 LSB11, and fails on a differing input farther than
        0.1 LSB11 from the threshold between the two codes (note "Model agreement rested
        on a numerical offset").
-     - agree bench at tt, ss and ff, row model_agreement
+     - agree bench at tt, ss and ff, row model_agreement: 1 at tt (two inputs within
+       0.066 LSB11 of their thresholds) and 0 at ss in the clean-clone CI run of 334a964;
+       at ff two inputs lie beyond the tolerance, and the row stands in signoff/pending
    * - F3
      - The datasheet pooled the offset row's five samples at three corners as fifteen
        draws, where signoff seeds a sample by its number alone.
      - minor
      - The datasheet reports five draws, each at three corners, with the standard error
-       of the sigma.
+       of the sigma (0.9 mV on a sigma of 2.6 mV at tt). The mean stayed near -3.9 mV
+       once the decisions were resolved in time, and is not explained.
      - datasheet, section "Comparator offset"; offset bench (row offset_in_start_reach)
    * - F4
      - The cal bench at ff recovered 7 against the DAC's 6, although the staircase step
@@ -414,14 +418,16 @@ forced across each comparison, and converted a coherent sine in transistors at f
        CMP_N at its eleven decisions, and its delta, and calrun.py counts the
        conversions whose code fell (stair_falls). Under decide.sp the cal deck at ff
        recovers 6.
-     - cal bench at tt, ss and ff (rows function_tt and recovered_count)
+     - cal bench at tt, ss and ff (rows function_tt and recovered_count): 6 against 6 at
+       every corner with stair_falls 0 in the clean-clone CI run of 334a964
    * - F5
      - The model's linear lag was 0 by hand and its kT/C used a fixed 0.6 pF.
      - minor
      - The lag comes from the track deck's phase at the corner, and kT/C from the top
        plate's capacitance Cu vdda / w5, with Cu from a lone unit capacitor in the
        gain deck (doc/model.rst).
-     - model bench at tt, ss and ff (prints lag_ps, top_plate_ff, sample_noise_uv)
+     - model bench at tt, ss and ff (lag 1092, 2495 and 910 ps, top plate 685, 801 and
+       580 fF in the clean-clone CI run of 334a964)
    * - F6
      - CI would not land on a 2-core machine: the previous landing's run took 268
        CPU-minutes, about 134 min on two cores against CI's 120.
@@ -439,8 +445,9 @@ forced across each comparison, and converted a coherent sine in transistors at f
        registers and the UP/DN pairs, a clock tree of small buffers without latency
        balancing, and power from a gate-level simulation of the routed netlist with
        every pin annotated (note "Logic drew 40 to 80 times the analog core's power").
-     - flow bench, row logic_power (at most 100 uW at tt); the gate-level outputs are
-       compared with the RTL's on both stimuli
+     - flow bench, row logic_power (at most 100 uW at tt; 97.2 uW in the clean-clone CI
+       run of 334a964); the gate-level outputs are compared with the RTL's on both
+       stimuli
    * - F8
      - flow/run.py passed when 5_route_drc.rpt was missing.
      - minor

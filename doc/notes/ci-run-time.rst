@@ -229,7 +229,30 @@ Third round: step control outside the decision windows
   1814 and 1935 with a power of 18.34 uW (18.21 before). The ff codes of the committed
   windows were not recorded, so they are not compared here.
 
-  Not run with the new options: the convert deck at ss, the cal deck at tt, the ripple
-  deck at ff, the offset deck and the agree bench, which compares the
-  model with the convert codes and may see the two moved codes. A clean-clone CI run
-  has not been made.
+  The agree bench under the new options (``signoff sim`` at tt, ss and ff, commit
+  9654053) read max_diff_lsb 1 at tt, with x = -542 and x = +910 one code off within
+  0.066 and 0.029 LSB11 of their thresholds, and 0 at ss. At ff it failed on two inputs
+  beyond the trip-point tolerance (note "Model agreement rested on a numerical offset"),
+  as it had under the old options on three. ``make halved-step`` on the same commit moved
+  none of the sixteen codes (doc/halved-step.rst).
+
+Clean-clone CI runs of commit 334a964
+  Two runs of ``.ci/run`` went at once from fresh clones with an empty HOME, one pinned
+  to cores 2 to 7 (``taskset -c 2-7``) and one to cores 0 and 1 (``taskset -c 0,1``),
+  so neither shared a core with the other or with any other simulation, but they shared
+  the memory and the cache. The six-core run exited 0 in 53 min with 260 CPU-minutes of
+  user time; carray signed off and crucal was open on model_agreement alone, which
+  stands in signoff/pending. By scripts/run_times.py: pump 49.5 run-minutes (30 runs,
+  longest 2.1), ripple 42.3 (longest 14.3), agree 28.4 (9.6), cal 25.9 (8.8), model
+  20.0 (6.7), dac 19.9, offset 16.6, pumpconv 13.0, flow 9.8, convert 6.9 and the short
+  benches 11.8; 244 in all, and the three faults took 11 min more.
+
+  Against the run of e38f4ec the whole-converter benches fell (ripple 62.9 to 42.3, cal
+  45.8 to 25.9) although every comparison now has its window, but the decks that did
+  not change ran slower: pump 44.9 to 49.5, dac 15.7 to 19.9, pumpconv 8.3 to 13.0. The
+  machine was slower with two runs on it, so the old decks' figures are 10 to 55 %
+  above the earlier run's. The budget is still missed: 260 of 150 CPU-minutes, no run
+  over 15 min.
+
+  The two-core run: see below.
+
