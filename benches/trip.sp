@@ -1,9 +1,9 @@
-Crucal trip bench: comparator trip point under the decks' step control against a 10 ps step
+Crucal trip bench: comparator trip point under the decks' step control against a 9.9 ps step
 * crucal_comp on floating top plates of the converter's size, its outputs into the
 * logic's input bridges, and CMP_CLK at the logic's timing, in cycles 4 to 14 of each
 * 500 ns frame. The bottom plates step through 22 differential levels, one a
 * decision, finest about zero. The deck runs twice: under the step control that every
-* deciding deck includes, then with a 10 ps largest step as the reference.
+* deciding deck includes, then with a 9.9 ps largest step as the reference.
 
 .include $ROOT/benches/decide.sp
 Xdecide decide decide_frame
