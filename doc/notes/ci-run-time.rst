@@ -254,5 +254,10 @@ Clean-clone CI runs of commit 334a964
   above the earlier run's. The budget is still missed: 260 of 150 CPU-minutes, no run
   over 15 min.
 
-  The two-core run: see below.
+  The two-core run shared memory with the six-core one for its first 53 min. Its spec
+  check took 102 min and passed 26 of 27 rows, as on six cores, with 197 run-minutes
+  (pump 51.0, ripple 30.6, cal 25.0, dac 19.6, agree 18.1, model 17.4, flow 10.4).
+  It was stopped at 117 min in the last model run of its last fault, so it did not
+  finish inside 100 min. Once the six-core run ended, its ripple and agree runs ran
+  about a third faster than the six-core run's.
 

@@ -157,7 +157,7 @@ miss stands in `signoff/pending` (ci-run-time).
 
 Commit 334a964 ran twice at once from clean clones with an empty HOME, pinned to cores
 2 to 7 and to cores 0 and 1, so the runs shared no core but did share memory and cache.
-The six-core run took 53 min and 260 CPU-minutes of user time. TWO_CORE_LINE
+The six-core run took 53 min and 260 CPU-minutes of user time. The two-core run, beside it for its first 53 min, did not finish inside 100 min: its spec check took 102 min (26 of 27 rows, as on six cores), and it was stopped at 117 min in the last run of its last fault, with 197 run-minutes done.
 
 The table gives each bench's runs in the six-core run, from each run folder's logs
 (scripts/run_times.py, printed by CI).
