@@ -49,46 +49,53 @@ def band_lsb(band_v, weights):
     return band_v / cm.daccodes.lsb11(weights)
 
 
-def code_of(level, weights):
-    """DRAW for a comparator input of this many top-plate volts, as the model decides."""
+def code_of(level, weights, kicks=None):
+    """DRAW for a comparator input of this many top-plate volts, as the model decides.
+
+    A pair off VCM adds its kick to the comparator's input, + on UP and - on DN.
+    """
+    kicks = kicks or [0.0] * cm.daccodes.CAPS
     code = 0
     switched = 0.0
+    kick = 0.0
     bits = cm.daccodes.BITS
     for m in range(bits):
-        bit = level > switched
+        bit = level + kick > switched
         code = (code << 1) | bit
         if m < cm.daccodes.CAPS:
             step = weights[cm.daccodes.CAPS - 1 - m]
             switched += step if bit else -step
+            kick += kicks[cm.daccodes.CAPS - 1 - m] if bit else -kicks[cm.daccodes.CAPS - 1 - m]
     return code
 
 
-def judge(transistor, model, level, weights, tolerance=TRIP_TOLERANCE):
+def judge(transistor, model, level, weights, kicks=None, tolerance=TRIP_TOLERANCE):
     """Distances in LSB11 from the model's thresholds, and whether a difference is allowed.
 
     level is the model's comparator input (gain x input + offset). The threshold that
     counts for a differing input is the one between the model's code and the
     transistors' code; a code beyond the next one over lies past no single threshold.
     """
-    if code_of(level, weights) != model:
+    if code_of(level, weights, kicks) != model:
         raise ValueError(f"the model's code {model} is not the code of its own thresholds "
-                         f"({code_of(level, weights)})")
+                         f"({code_of(level, weights, kicks)})")
     lsb = cm.daccodes.lsb11(weights)
-    low, high = cm.daccodes.interval(model, weights)
+    low, high = cm.daccodes.interval(model, weights, kicks)
     nearest = min(level - low, high - level) / lsb
     if transistor == model:
         return {"nearest": nearest, "across": None, "error": False}
     if transistor > model and math.isfinite(high) \
-            and code_of(math.nextafter(high, math.inf), weights) == transistor:
+            and code_of(math.nextafter(high, math.inf), weights, kicks) == transistor:
         across = (high - level) / lsb
-    elif transistor < model and math.isfinite(low) and code_of(low, weights) == transistor:
+    elif transistor < model and math.isfinite(low) \
+            and code_of(low, weights, kicks) == transistor:
         across = (level - low) / lsb
     else:
         across = math.inf
     return {"nearest": nearest, "across": across, "error": across > tolerance}
 
 
-def report(volts, transistor, model, gain, offset, band, weights):
+def report(volts, transistor, model, gain, offset, band, weights, kicks=None):
     """One line for each input, and the reasons the comparison fails (none if it holds)."""
     if not len(volts) == len(transistor) == len(model):
         raise ValueError(f"{len(volts)} inputs, {len(transistor)} transistor codes and "
@@ -96,7 +103,7 @@ def report(volts, transistor, model, gain, offset, band, weights):
     lines = []
     errors = 0
     for m, (volt, a, b) in enumerate(zip(volts, transistor, model)):
-        verdict = judge(a, b, gain * volt + offset, weights)
+        verdict = judge(a, b, gain * volt + offset, weights, kicks)
         text = f"input {m}: transistors {a}, model {b}, difference {a - b:+d}, " \
                f"nearest threshold {verdict['nearest']:.3f} LSB11"
         if verdict["across"] is not None:
@@ -124,6 +131,7 @@ def main():
     gain_log = cm.calrun.simulate("gain", ROOT / "benches/gain.sp", folder, header, netlist)
     offset_log = cm.calrun.simulate("offset", ROOT / "benches/offset.sp", folder, header,
                                     netlist)
+    kick_log = cm.calrun.simulate("kick", ROOT / "benches/kick.sp", folder, header, netlist)
     convert = cm.calrun.simulate("convert", ROOT / "benches/convert.sp", folder, header,
                                  netlist)
 
@@ -133,12 +141,14 @@ def main():
     offset = cm.figure(offset_log, "offset_mv") * 1e-3
     band = band_lsb(cm.figure(offset_log, "band_mv") * 1e-3, weights)
     lsb = cm.daccodes.lsb11(weights)
+    kicks = cm.kicks(kick_log)
+    checks = cm.kick_checks(kick_log)
 
     # MODEL WITHOUT NOISE OR LAG
     # DC inputs see no lag, and the transistors' devices are silent in transient.
     params = Path(folder) / "agree.params"
     params.write_text(cm.parameters(vdda, gain, weights, [1e-3], 0.0, offset, 0.0, 0.0, 0.0,
-                                    place["seed"]))
+                                    place["seed"], kicks))
     volts = dc_inputs(CASES.read_text(), vdda)
     inputs = Path(folder) / "inputs.txt"
     inputs.write_text("".join(f"{v:.9g}\n" for v in volts))
@@ -150,7 +160,7 @@ def main():
     if len(model) != INPUTS:
         raise ValueError(f"the model converted {len(model)} inputs, not {INPUTS}")
 
-    lines, reasons = report(volts, transistor, model, gain, offset, band, weights)
+    lines, reasons = report(volts, transistor, model, gain, offset, band, weights, kicks)
     # Reasons first, so that the first line of a failed run says why
     for reason in reasons:
         print(reason)
@@ -160,6 +170,10 @@ def main():
     print(f"gain_intercept_lsb = {intercept / lsb:.4g}")
     print(f"offset_lsb = {offset / lsb:.4g}")
     print(f"band_lsb = {band:.4g}")
+    for k in range(9, -1, -1):
+        print(f"kick{k}_lsb = {kicks[k] / lsb:+.4f}")
+    print(f"kick_all_up_lsb = {checks['all_up'] / lsb:+.4f}")
+    print(f"kick_all_dn_lsb = {checks['all_dn'] / lsb:+.4f}")
     print("\n".join(lines))
     if reasons:
         return 1

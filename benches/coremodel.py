@@ -39,6 +39,29 @@ def staircase(text):
     return values
 
 
+KICK_PATTERNS = 13   # every plate on VCM, pairs 9 to 0 going UP one by one, all DN, VCM again
+
+
+def kicks(text):
+    """Each pair's kick on UP, in volts of residue, from the kick deck.
+
+    Pattern j of the deck adds pair 10 - j on UP, so pair k's kick is the step between
+    patterns 9 - k and 10 - k. The deck's differences are TOPP - TOPN, of the other sign
+    from the model's residue. The comparator adds sum((up - dn) * kick) to its input.
+    """
+    values = [figure(text, f"kick_mv{j}") * 1e-3 for j in range(KICK_PATTERNS)]
+    return [-(values[10 - k] - values[9 - k]) for k in range(10)]
+
+
+def kick_checks(text):
+    """Every pair DN against the sum of the UP steps, and the drift of the plain pattern."""
+    values = [figure(text, f"kick_mv{j}") * 1e-3 for j in range(KICK_PATTERNS)]
+    all_up = values[10] - values[0]
+    all_dn = values[11] - values[0]
+    return {"all_up": all_up, "all_dn": all_dn, "mirror": all_up + all_dn,
+            "drift": values[12] - values[0]}
+
+
 def lag_curve(thd_db, frequency, amplitude, vdda):
     """Lag coefficient that puts the track bench's whole THD into the third harmonic.
 
@@ -174,9 +197,12 @@ def vcm_gain(readings):
 # PARAMETERS
 
 def parameters(vdda, gain, weights, steps, noise_rms, offset, sample_noise_rms, lag_s,
-               lag_curve_s, seed):
+               lag_curve_s, seed, kick):
+    if len(kick) != len(weights):
+        raise ValueError(f"{len(kick)} kicks against {len(weights)} weights")
     lines = [f"vdda {vdda:.9g}", f"input_gain {gain:.9g}"]
     lines += [f"w{k} {w:.9g}" for k, w in enumerate(weights)]
+    lines += [f"kick{k} {v:.9g}" for k, v in enumerate(kick)]
     lines.append(f"pump_steps {len(steps)}")
     lines += [f"pump_step{k} {s:.9g}" for k, s in enumerate(steps)]
     lines += [f"noise_rms {noise_rms:.9g}", f"offset {offset:.9g}",

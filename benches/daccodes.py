@@ -19,23 +19,29 @@ def full_scale(weights):
     return SAMPLED_UNITS * weights[5]
 
 
-def interval(code, weights):
+def interval(code, weights, kicks=None):
     """Input range (top-plate volts) that gives this code.
 
     Bit b(10-m) compares the input with the sum that the earlier bits
-    have switched in and reads 1 above it; a 1 sets the next pair UP.
+    have switched in and reads 1 above it; a 1 sets the next pair UP. A pair
+    off VCM also adds its kick to what the comparator sees, + on UP and - on DN,
+    which lowers the threshold by as much.
     """
+    kicks = kicks or [0.0] * CAPS
     low, high = float("-inf"), float("inf")
     level = 0.0
+    kick = 0.0
     for m in range(BITS):
         bit = (code >> (BITS - 1 - m)) & 1
+        threshold = level - kick
         if bit:
-            low = max(low, level)
+            low = max(low, threshold)
         else:
-            high = min(high, level)
+            high = min(high, threshold)
         if m < CAPS:
             step = weights[CAPS - 1 - m]
             level += step if bit else -step
+            kick += kicks[CAPS - 1 - m] if bit else -kicks[CAPS - 1 - m]
     return low, high
 
 

@@ -21,6 +21,7 @@ def block_figures(folder, header, netlist):
     noise = cm.calrun.simulate("noise", ROOT / "benches/noise.sp", folder, header, netlist)
     offset = cm.calrun.simulate("offset", ROOT / "benches/offset.sp", folder, header, netlist)
     track = cm.calrun.simulate("track", ROOT / "benches/track.sp", folder, header, netlist)
+    kick = cm.calrun.simulate("kick", ROOT / "benches/kick.sp", folder, header, netlist)
     thd_db, frequency, amplitude, delay = cm.track_distortion(folder, track)
     weights = cm.weights_of(dac)
     return {
@@ -34,6 +35,7 @@ def block_figures(folder, header, netlist):
         "track_hz": frequency,
         "track_amplitude": amplitude,
         "track_delay": delay,
+        "kicks": cm.kicks(kick),
     }
 
 
@@ -46,7 +48,7 @@ def write_parameters(folder, name, blocks, place, quiet=False):
     text = cm.parameters(
         vdda, blocks["gain"], blocks["weights"], blocks["steps"],
         0.0 if quiet else blocks["noise_rms"], blocks["offset"],
-        0.0 if quiet else kt_c, lag, curve, place["seed"])
+        0.0 if quiet else kt_c, lag, curve, place["seed"], blocks["kicks"])
     path = Path(folder) / f"{name}.params"
     path.write_text(text)
     return path, {"lag": lag, "curve": curve, "farad": farad, "kt_c": kt_c}
@@ -97,6 +99,8 @@ def main():
     print(f"sample_noise_uv = {derived['kt_c'] * 1e6:.6g}")
     print(f"lag_ps = {derived['lag'] * 1e12:.6g}")
     print(f"lag_curve_ps = {derived['curve'] * 1e12:.6g}")
+    for k in range(9, -1, -1):
+        print(f"kick{k}_uv = {blocks['kicks'][k] * 1e6:+.1f}")
     print(f"code_low = {min(outputs)}")
     print(f"code_high = {max(outputs)}")
     print(f"nmc_sum = {nmc_sum:g}")

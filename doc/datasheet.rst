@@ -324,7 +324,23 @@ mismatch at every corner, and it did not move when the decisions were resolved i
 (the draws read -6.68 to +0.17 mV at tt under the old step control). The runs without
 mismatch read within 0.06 mV of zero under the forced steps, where they read +1.42,
 +0.82 and -0.03 mV before. Why four of five draws fall 3 to 9 mV below zero is not
-explained.
+explained. The draws depend on the ngspice init file that signoff names for every run
+(SPICE_USERINIT_DIR, with ngbehavior=hsa): the same deck of draw 1 at tt reads -4.905 mV
+with it and -0.964 mV run directly without it.
+
+Comparator kickback
+-------------------
+
+When CMP_CLK rises, the preamplifier pulls both top plates down by about 2.8 mV (ff).
+A pair on UP or DN holds its P and N plates on different switches, so part of that
+common kick reaches the comparator as a difference while it integrates: pairs 9 and 8
+on UP lower what it sees by 0.044 and 0.033 LSB11 at ff, 0.033 and 0.024 at tt and
+0.017 and 0.020 at ss, DN raises it as much, and the other pairs add less than
+0.015 LSB11 each. With all pairs UP or all DN it is 0.06 to 0.08 LSB11 at ff. It reads
+inputs of either sign slightly nearer mid-scale, and the model carries it (doc/model.rst).
+Source: the kick deck in the agree bench, ``signoff sim`` at each corner on the change
+that adds it (extracted array, schematic comparator); note "Comparator kickback came
+back through the DAC's switches".
 
 Power
 -----

@@ -399,16 +399,22 @@ forced across each comparison, and converted a coherent sine in transistors at f
        band is wider than 0.3 LSB11, and fails on a differing input farther than
        0.1 LSB11 from the threshold between the two codes (note "Model agreement rested
        on a numerical offset").
-     - agree bench at tt, ss and ff, row model_agreement: 1 at tt (two inputs within
-       0.066 LSB11 of their thresholds) and 0 at ss in the clean-clone CI run of 334a964;
-       at ff two inputs lie beyond the tolerance, and the row stands in signoff/pending
+     - agree bench at tt, ss and ff, row model_agreement. In the clean-clone CI run of
+       334a964 two inputs at ff lay beyond the tolerance (0.131 and 0.119 LSB11): the
+       comparator's kickback, handed back by the DAC's switches, had no term in the
+       model. The model now takes each pair's kick from a kick deck at the corner (note
+       "Comparator kickback came back through the DAC's switches"); by ``signoff sim``
+       on that change the row reads 1, 0 and 1 at tt, ss and ff, every differing input
+       within 0.054 LSB11 of its threshold
    * - F3
      - The datasheet pooled the offset row's five samples at three corners as fifteen
        draws, where signoff seeds a sample by its number alone.
      - minor
      - The datasheet reports five draws, each at three corners, with the standard error
        of the sigma (0.9 mV on a sigma of 2.6 mV at tt). The mean stayed near -3.9 mV
-       once the decisions were resolved in time, and is not explained.
+       once the decisions were resolved in time, and is not explained. The draws
+       depend on the ngspice init file that signoff names (SPICE_USERINIT_DIR): sample
+       1 at tt reads -4.905 mV with it and -0.964 mV without it.
      - datasheet, section "Comparator offset"; offset bench (row offset_in_start_reach)
    * - F4
      - The cal bench at ff recovered 7 against the DAC's 6, although the staircase step
@@ -513,3 +519,52 @@ pump drawn) with the netlists, the RTL and the kit's tt Liberty, and ran nothing
      - A differing input is allowed only within the trip-point tolerance of a
        threshold, and each input's distance to its nearest threshold is printed.
      - agree bench; doc/halved-step.rst
+
+Found while closing the model landing
+-------------------------------------
+
+Faults found here while the agree bench at ff was traced (note "Comparator kickback came
+back through the DAC's switches"), with direct ngspice runs of the decks that the CI run
+of 334a964 wrote and ``signoff sim`` runs of the agree and model benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - When CMP_CLK rises the comparator kicks both top plates down by about 2.8 mV, and
+       the P and N plates answer through different switches (PMOS to VDDA against NMOS
+       to VSSA). At ff the difference that the preamplifier integrates moved by about
+       0.2 mV with pairs 9 and 8, so x = -542 and x = +668 read one code nearer
+       mid-scale than the model, 0.13 and 0.12 LSB11 from the threshold.
+     - major
+     - A kick deck measures each pair's kick at the corner, and the model adds them to
+       the comparator's input. A filtered supply for the comparator (500 or 200 ohm,
+       4 pF) took only 30 % off the swing and was not adopted.
+     - agree bench at tt, ss and ff (row model_agreement); the kicks are printed by
+       the agree and model benches
+   * - H2
+     - In the converter at ff, decisions whose residue is within about 0.3 mV
+       (0.15 LSB11) moved between the decks' control, a relative tolerance of 0.1 % or
+       0.01 %, and windows at 125 ps. The trip row, on lumped plates with ideal
+       supplies, reads 0 at ff and does not see the kick's ringing.
+     - minor
+     - Not fixed. With the kicks in the model the differing inputs at ff lie within
+       0.054 LSB11 of their thresholds, inside the 0.1 LSB11 tolerance.
+     - agree bench tolerance; not covered by a row of its own
+   * - H3
+     - Every ngspice that signoff starts reads the .spiceinit of signoff's spice folder
+       (SPICE_USERINIT_DIR: ngbehavior=hsa, ng_nomodcheck). Decks run directly without
+       it gave other mismatch draws (offset of sample 1 at tt -0.964 against -4.905 mV)
+       and other codes near a threshold, so earlier direct checks did not reproduce
+       signoff's runs.
+     - minor
+     - Direct runs that are compared with signoff's name that folder; the notes say
+       which of their figures come from direct runs.
+     - notes "Comparator kickback came back through the DAC's switches" and
+       "Comparator decisions followed the time step"

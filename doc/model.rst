@@ -20,9 +20,10 @@ holds at the release adds s_k w_k to r_stored (s_k = +1 for UP, -1 for DN). Each
 edge of PUMP while CAL_EN is high adds the next pump step, counted from the last release.
 
 At a bit trial the comparator sees r = r_stored - sum s_k w_k over the pairs that are
-off VCM at that moment. On each rising edge of CMP_CLK it decides
-d = (r + offset + noise_rms x N(0, 1)) > 0, and 3 ns later drives CMP_N = d and
-CMP_P = !d. With these signs DRAW rises with the input, and the model's codes equal
+off VCM at that moment, and the kickback that those pairs hand back to it,
+sum s_k kick_k. On each rising edge of CMP_CLK it decides
+d = (r + sum s_k kick_k + offset + noise_rms x N(0, 1)) > 0, and 3 ns later drives
+CMP_N = d and CMP_P = !d. With these signs DRAW rises with the input, and the model's codes equal
 those of benches/daccodes.py for the same weights.
 
 Parameter file
@@ -43,6 +44,8 @@ repeated name or an unparsed line stops the run with $fatal.
      - top-plate residue per volt of differential input, from the gain bench
    * - w0 .. w9
      - top-plate differential step of each pair from VCM to UP, V, as the dac bench prints dac_w0 .. dac_w9
+   * - kick0 .. kick9
+     - comparator input that each pair on UP adds while the comparator integrates, V (minus on DN)
    * - pump_steps
      - number N of pump steps given
    * - pump_step0 .. pump_step{N-1}
@@ -56,8 +59,8 @@ repeated name or an unparsed line stops the run with $fatal.
    * - seed
      - seed of $dist_normal, so a run repeats exactly
 
-model/crucal_tt.params holds the dac bench's tt weights, their sum over vdda as the
-input gain, a pump step of 0.35 LSB11, 0.33 mV of comparator noise, 0.1 mV of kT/C noise
+model/crucal_tt.params holds the dac bench's tt weights, the kick bench's tt kicks,
+their sum over vdda as the input gain, a pump step of 0.35 LSB11, 0.33 mV of comparator noise, 0.1 mV of kT/C noise
 and no lag.
 
 Parameters from the decks
@@ -78,6 +81,9 @@ netlist as the rows, and write the parameter file from them (benches/coremodel.p
    * - input_gain
      - gain
      - slope of (sum s_k w_k - vd) against the input over four frames, where vd is the top-plate difference with the cancelling MSB pairs set
+   * - kick0 .. kick9
+     - kick
+     - pattern j sets pairs 9 to 10 - j UP with the top plates released on VCM; kick_mv is the top-plate difference averaged from the CMP_CLK edge to the latch's decision, less its value 1 ns before the edge; kick_k is minus the step that pair k adds
    * - pump_step0 ..
      - pump
      - the 64 steps of the staircase, in order
@@ -107,6 +113,18 @@ that each plate moves with every plate on VCM. The agree bench prints the gain b
 the MSB weights' sum over vdda, the slope with every plate on VCM and the intercept
 (what the release leaves with no input, in LSB11). At tt they read 0.878308, 0.878318,
 0.878241 and 0.008 LSB11 (agree bench by ``signoff sim``, extracted array).
+
+The kick bench (benches/kick.sp) sets a pattern with RST_TOP high, so the top plates are
+released on VCM with no residue, and fires CMP_CLK once: every plate on VCM, then pairs
+9 to 0 going UP one by one, then all DN, then every plate on VCM again. The preamplifier
+pulls both top plates down as it fires, and the P and N plates of a pair off VCM answer
+through different switches, so the comparator integrates a small difference. The kick
+of a pattern is the top-plate difference averaged from the CMP_CLK edge to the latch's
+decision, less its value 1 ns before the edge; a pair's kick is minus the step it adds,
+in the residue's sign. The agree and model benches print each pair's kick (kick9_lsb
+to kick0_lsb, kick9_uv to kick0_uv) and the agree bench the all-UP and all-DN kicks,
+which should mirror each other (note "Comparator kickback came back through the DAC's
+switches").
 
 Run bench
 ---------

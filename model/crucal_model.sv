@@ -23,6 +23,7 @@ module crucal_model #(
   real vdda;
   real input_gain;                // top-plate residue per volt of held input
   real w [10];                     // top-plate differential step of each pair, V
+  real kick [10];                  // comparator input that each pair adds on UP, V
   int  pump_steps;
   real pump_step [MAX_PUMP_STEPS];
   real noise_rms;
@@ -54,11 +55,13 @@ module crucal_model #(
     real   number;
     bit    seen_vdda, seen_gain, seen_noise, seen_offset, seen_sample_noise, seen_lag, seen_lag_curve, seen_seed;
     bit    seen_w [10];
+    bit    seen_kick [10];
     bit    seen_step [MAX_PUMP_STEPS];
 
     seen_vdda = 0; seen_gain = 0; seen_noise = 0; seen_offset = 0; seen_sample_noise = 0;
     seen_lag = 0; seen_lag_curve = 0; seen_seed = 0;
     foreach (seen_w[k]) seen_w[k] = 0;
+    foreach (seen_kick[k]) seen_kick[k] = 0;
     foreach (seen_step[k]) seen_step[k] = 0;
     pump_steps = -1;
 
@@ -116,6 +119,10 @@ module crucal_model #(
         index = name[1] - "0";
         if (seen_w[index]) $fatal(1, "crucal_model: %s: %s given twice", file, name);
         w[index] = number; seen_w[index] = 1;
+      end else if (name.len() == 5 && name.substr(0, 3) == "kick" && name[4] >= "0" && name[4] <= "9") begin
+        index = name[4] - "0";
+        if (seen_kick[index]) $fatal(1, "crucal_model: %s: %s given twice", file, name);
+        kick[index] = number; seen_kick[index] = 1;
       end else if (name.len() > 9 && name.substr(0, 8) == "pump_step"
                    && $sscanf(name.substr(9, name.len() - 1), "%d%s", index, rest) == 1
                    && index >= 0 && index < MAX_PUMP_STEPS) begin
@@ -129,6 +136,8 @@ module crucal_model #(
     if (!seen_vdda) $fatal(1, "crucal_model: %s: no vdda", file);
     foreach (seen_w[k])
       if (!seen_w[k]) $fatal(1, "crucal_model: %s: no w%0d", file, k);
+    foreach (seen_kick[k])
+      if (!seen_kick[k]) $fatal(1, "crucal_model: %s: no kick%0d", file, k);
     if (pump_steps < 0) $fatal(1, "crucal_model: %s: no pump_steps", file);
     for (int k = 0; k < MAX_PUMP_STEPS; k++)
       if (seen_step[k] != (k < pump_steps))
@@ -171,6 +180,17 @@ module crucal_model #(
     return level;
   endfunction
 
+  // Kickback handed back by the DAC's switches: as the comparator fires, each pair
+  // off VCM adds its kick to the comparator's input, + on UP and - on DN, because
+  // its P and N plates sit on different switches (the kick bench).
+  function automatic real kick_level(input logic [9:0] up_now, input logic [9:0] dn_now);
+    real level;
+    level = 0.0;
+    for (int k = 0; k < 10; k++)
+      level += (real'(up_now[k]) - real'(dn_now[k])) * kick[k];
+    return level;
+  endfunction
+
   // TOP-PLATE RELEASE
   // In normal mode the input reaches the top plates through the 31 Cu of MSB
   // plates, with the gain that the gain bench measures against the pairs' own
@@ -199,7 +219,7 @@ module crucal_model #(
 
   always @(posedge cmp_clk) begin
     r_seen = r_stored - dac_level(up, dn);
-    decision = (r_seen + offset + noise_rms * gaussian()) > 0.0;
+    decision = (r_seen + kick_level(up, dn) + offset + noise_rms * gaussian()) > 0.0;
     cmp_n <= #(DECISION_NS) decision;
     cmp_p <= #(DECISION_NS) !decision;
   end

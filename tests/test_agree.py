@@ -128,3 +128,19 @@ def test_report_fails_on_a_model_error_in_either_direction():
 def test_report_needs_as_many_codes_as_inputs():
     with pytest.raises(ValueError):
         agree.report([0.1, 0.2], [1100], [1100], 1.0, 0.0, 0.0, WEIGHTS)
+
+
+def test_a_kick_moves_the_thresholds_as_the_model_decides():
+    # pair 9 on UP lowers what the comparator sees by 0.1 LSB11, so every code above
+    # mid-scale needs that much more input, and every code below it that much less
+    kicks = [0.0] * 9 + [-0.1 * LSB]
+    for code in (1100, 1500, 900, 300):
+        low, high = daccodes.interval(code, WEIGHTS)
+        low_k, high_k = daccodes.interval(code, WEIGHTS, kicks)
+        shift = 0.1 * LSB if code >= 1024 else -0.1 * LSB
+        assert low_k == pytest.approx(low + shift) and high_k == pytest.approx(high + shift)
+        middle = (low_k + high_k) / 2
+        assert agree.code_of(middle, WEIGHTS, kicks) == code
+    level = daccodes.interval(1100, WEIGHTS)[0] + 0.05 * LSB
+    assert agree.code_of(level, WEIGHTS) == 1100
+    assert agree.code_of(level, WEIGHTS, kicks) == 1099

@@ -195,12 +195,44 @@ def test_gain_needs_two_inputs():
 
 def test_parameter_file_lists_every_name_once():
     text = cm.parameters(1.8, 0.8775, [0.1 * k for k in range(10)], [1e-4, 2e-4], 3e-4, -1e-3,
-                         1e-4, 5e-11, 2e-12, 7)
+                         1e-4, 5e-11, 2e-12, 7, [-1e-5 * k for k in range(10)])
     names = [line.split()[0] for line in text.splitlines()]
     assert len(names) == len(set(names))
-    assert names[:13] == ["vdda", "input_gain"] + [f"w{k}" for k in range(10)] + ["pump_steps"]
+    assert names[:23] == (["vdda", "input_gain"] + [f"w{k}" for k in range(10)]
+                          + [f"kick{k}" for k in range(10)] + ["pump_steps"])
     assert "pump_step1 0.0002" in text and "offset -0.001" in text and "seed 7" in text
-    assert "input_gain 0.8775" in text and "lag_s 5e-11" in text
+    assert "input_gain 0.8775" in text and "lag_s 5e-11" in text and "kick9 -9e-05" in text
+
+
+def test_parameter_file_needs_a_kick_for_every_pair():
+    with pytest.raises(ValueError):
+        cm.parameters(1.8, 0.8775, [0.1 * k for k in range(10)], [1e-4], 3e-4, 0.0,
+                      1e-4, 0.0, 0.0, 7, [0.0] * 9)
+
+
+# KICK
+
+def kick_log(values_mv):
+    return "".join(f"kick_mv{j} = {v}\ndecide_ns{j} = 1.5\n" for j, v in enumerate(values_mv))
+
+
+def test_kicks_are_the_steps_between_patterns_with_the_residue_sign():
+    # pattern j adds pair 10 - j on UP: pair 9 steps the difference by 0.1 mV, pair 8 by
+    # 0.05 mV and the rest by nothing; DN mirrors it
+    log = kick_log([0.0, 0.1, 0.15] + [0.15] * 8 + [-0.15, 0.0])
+    kicks = cm.kicks(log)
+    assert kicks[9] == pytest.approx(-1e-4) and kicks[8] == pytest.approx(-5e-5)
+    assert all(abs(k) < 1e-12 for k in kicks[:8])
+    checks = cm.kick_checks(log)
+    assert checks["mirror"] == pytest.approx(0.0, abs=1e-12)
+    assert checks["all_up"] == pytest.approx(1.5e-4)
+
+
+def test_kicks_refuse_a_missing_pattern():
+    with pytest.raises(ValueError):
+        cm.kicks(kick_log([0.0] * 12))
+    with pytest.raises(ValueError):
+        cm.kicks(kick_log([0.0] * 12) + "kick_mv12 = \n")
 
 
 def test_codes_file_reads_pairs_and_refuses_garbage():

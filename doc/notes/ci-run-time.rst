@@ -261,3 +261,17 @@ Clean-clone CI runs of commit 334a964
   finish inside 100 min. Once the six-core run ended, its ripple and agree runs ran
   about a third faster than the six-core run's.
 
+
+The pump deck's step control against a reference
+  The pump deck, the largest single cost (30 runs), was run directly for its first
+  eight pulses (sample 1 at tt, as signoff wrote it) under its committed control, under
+  looser control, and under a reference with trtol 1 and a relative tolerance of
+  0.001 % (no signoff init file, so the figures compare only with each other). The
+  reference's steps fell smoothly from 0.6002 to 0.5967 mV; the committed control's lay
+  2.5 to 8.5 uV above them (0.005 LSB11 at most) in 20 CPU-seconds; trtol 15 with a
+  relative tolerance of 0.2 % scattered by up to 49 uV (0.03 LSB11) in 15 CPU-seconds,
+  and trtol 15 alone by up to 37 uV. Device bypass (``option bypass=1``) added time
+  points and took longer. The staircase feeds the model's calibration, where an error of
+  0.03 LSB11 a step is a tenth of the step, so the pump deck keeps its control. This is
+  the fourth recorded attempt on the run time; the locked samples of the pump and dac
+  benches (60 runs) and the whole-converter benches keep it above 150 CPU-minutes.

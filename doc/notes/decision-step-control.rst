@@ -125,7 +125,10 @@ Gear, 6 ns at 250 ps                   -0.961      0.50      82
 The band is the sweep's own step at that offset. The direct runs share one mismatch
 draw, but not the one of signoff's own run of the same deck, which read -4.91 mV and an
 LSB-array unit of 1.798 mV (1.801 mV in the direct runs), so they are compared only with
-each other. We did not find why the draws differ. The windows move the offset by 0.6 mV,
+each other. The draws differ because signoff's ngspice reads the .spiceinit in its own
+spice folder (SPICE_USERINIT_DIR; ngbehavior=hsa among others): the same deck of sample 1
+run directly with that folder named read -4.905 mV, as signoff's run did, and -0.964 mV
+without it (note "Comparator kickback came back through the DAC's switches"). The windows move the offset by 0.6 mV,
 a third of an LSB-array unit, and at 250 ps they cost 1.3 times the old deck.
 
 Halved step

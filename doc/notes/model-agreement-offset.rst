@@ -53,8 +53,14 @@ Not fixed
   but not in proportion to the input, so it is not a gain error alone. The gain deck
   read with its pattern held until just before cycle 14's CMP_CLK edge, where the last
   bit is decided, moved each reading by less than 10 uV, so the input gates' leak over
-  a conversion does not explain it at the inputs the gain deck uses. The cause is not
-  found, and the row stands in signoff/pending.
+  a conversion does not explain it at the inputs the gain deck uses. The cause was not
+  found then, and the row stood in signoff/pending.
+
+Fixed later
+  The cause was the comparator's kickback, which the DAC's switches hand back to it as a
+  difference that follows the pairs off VCM. The model now takes each pair's kick from a
+  deck at the corner, and the row is met at tt, ss and ff (note "Comparator kickback
+  came back through the DAC's switches").
 
   The gain deck costs 37 CPU-seconds at tt. Under the looser control the agree runs
   took 7.1, 7.5 and 7.5 CPU-minutes at tt, ss and ff (``/usr/bin/time``, with other
