@@ -404,8 +404,8 @@ forced across each comparison, and converted a coherent sine in transistors at f
        comparator's kickback, handed back by the DAC's switches, had no term in the
        model. The model now takes each pair's kick from a kick deck at the corner (note
        "Comparator kickback came back through the DAC's switches"); by ``signoff sim``
-       on that change the row reads 1, 0 and 1 at tt, ss and ff, every differing input
-       within 0.054 LSB11 of its threshold
+       on that change, and in the clean-clone CI run of 7157f8d, the row reads 1, 0 and
+       1 at tt, ss and ff, every differing input within 0.054 LSB11 of its threshold
    * - F3
      - The datasheet pooled the offset row's five samples at three corners as fifteen
        draws, where signoff seeds a sample by its number alone.

@@ -275,3 +275,20 @@ The pump deck's step control against a reference
   0.03 LSB11 a step is a tenth of the step, so the pump deck keeps its control. This is
   the fourth recorded attempt on the run time; the locked samples of the pump and dac
   benches (60 runs) and the whole-converter benches keep it above 150 CPU-minutes.
+
+Clean-clone CI runs of commit 7157f8d
+  The landing that adds the kick deck to the model and agree benches. Two runs of
+  ``.ci/run`` went at once from fresh clones with an empty HOME, pinned to cores 2 to 7
+  and to cores 0 and 1. The six-core run exited 0 in 61 min with 291 CPU-minutes of
+  user time, SIGNOFF PASS for crucal (27 of 27 rows, 3 of 3 faults) and carray. By
+  scripts/run_times.py: pump 60.8 run-minutes (30 runs, longest 2.3), ripple 39.5
+  (longest 13.8), agree 31.1 (11.7), cal 30.5 (10.5), dac 22.0, model 21.9 (7.6),
+  offset 18.1, pumpconv 14.5, flow 11.4, convert 7.5 and the short benches 13.3; 270.8
+  in all, and the faults took 15 min. The pump deck did not change and took 60.8
+  against 49.5 run-minutes in the run of 334a964, so the machine was slower again.
+
+  The two-core run, beside the six-core one for its first 61 min, exited 0 with SIGNOFF
+  PASS for both configurations in 136 min and 250 CPU-minutes of user time: its spec
+  check took 114 min (227.4 run-minutes: pump 53.8, ripple 34.9, cal 31.0, agree 25.1,
+  dac 21.1, model 15.6, offset 14.4, flow 11.2) and its faults 21 min. It does not
+  finish inside 100 min, and the miss stands in signoff/pending.
