@@ -120,7 +120,8 @@ Transfer function
 
 The raw code D rises with VINP - VINN. Under Vcm-based switching, b10 to b6 set the MSB
 pairs and b5 to b1 the LSB pairs, so the codes lost at every MSB boundary fall where
-K = D[10:6] changes. The output is
+K = D[10:6] changes. Each 32-code region (D[10:5]) loses 3 codes at one end, so the gap
+at each change of K holds 6. The output is
 
    DOUT = round((D - NMC_SUM x K / 8) / 2), half up,
 
@@ -167,7 +168,7 @@ otherwise.
      - 1
      - LSB11
      - model and extracted
-   * - Missing codes per MSB region at 11 bits, 10 mismatch samples a corner
+   * - Missing codes per 32-code MSB region (D[10:5]) at 11 bits, 10 mismatch samples a corner
      - 3
      - 3
      - 3
@@ -304,24 +305,24 @@ comparator).
      - +0.21
      - +0.04
      - +0.01
-   * - Mean, sigma of the five draws
-     - -3.94, 2.59
-     - -4.02, 2.55
-     - -3.84, 3.26
+   * - Mean of the five draws
+     - -3.94
+     - -4.02
+     - -3.84
    * - Without mismatch (model bench's offset deck)
      - +0.05
      - -0.01
      - -0.06
 
-The standard error of a sigma from five draws is about a third of it (0.9 mV at tt), so
-the sigma is known only to within about 1 mV. The largest offset, draw 4 at ff, is 4.47
-LSB-array units. A positive offset reads 1 with the plates level. Each figure is the
-middle of the band between the last decision that reads 1 and the first that reads 0,
-and that band is the cubic sweep's own step at the offset (0.02 to 2.4 mV).
+Five draws do not give the offset's spread, which has not been characterised. The
+largest offset, draw 4 at ff, is 4.47 LSB-array units. A positive offset reads 1 with
+the plates level. Each figure is the middle of the band between the last decision that
+reads 1 and the first that reads 0, and that band is the cubic sweep's own step at the
+offset (0.02 to 2.4 mV).
 
-The mean of the five draws lies about 3.4 standard errors below the runs without
-mismatch at every corner, and it did not move when the decisions were resolved in time
-(the draws read -6.68 to +0.17 mV at tt under the old step control). The runs without
+The mean of the five draws lies 3.8 to 4.0 mV below the runs without mismatch at every
+corner, and it did not move when the decisions were resolved in time (the draws read
+-6.68 to +0.17 mV at tt under the old step control). The runs without
 mismatch read within 0.06 mV of zero under the forced steps, where they read +1.42,
 +0.82 and -0.03 mV before. Why four of five draws fall 3 to 9 mV below zero is not
 explained. The draws depend on the ngspice init file that signoff names for every run

@@ -19,9 +19,10 @@ Calibration Achieving 63dB SNR for An 11-bit ADC", Sections III and IV).
 
 Every conversion takes 16 cycles of the 32 MHz clock and resolves 11 bits. Only the MSB
 plates sample the input, so full scale is +/-VDDA differential. The count N is the
-number of codes absent at the mid-scale boundary of K = D[10:6], eight counts are summed
-into NMC_SUM, and the output is DOUT = round((D - NMC_SUM x K / 8) / 2), with D first
-held to 31 ... 2016, the codes of +/-full scale. At NMC_SUM 48 DOUT spans 16 to 915, and
+number of codes absent at the mid-scale boundary of K = D[10:6] (the losses of the two
+32-code regions of D[10:5] that meet there, 3 each), eight counts are summed into
+NMC_SUM, and the output is DOUT = round((D - NMC_SUM x K / 8) / 2), with D first held to
+31 ... 2016, the codes of +/-full scale. At NMC_SUM 48 DOUT spans 16 to 915, and
 an input beyond full scale returns the full-scale code.
 
 ## Results
@@ -69,10 +70,10 @@ differ by 1, within 0.001 and 0.009 LSB11 of the threshold between the two codes
 and within 0.054 and 0.053 LSB11 at ff, inside the 0.1 LSB11 trip-point tolerance.
 The cal bench recovered a count of 6 against the DAC's own 6 at tt, ss and ff, with
 staircases that climb without a fall. The comparator offset, untrimmed, read -8.7 to
-+0.2 mV on the top plates over five mismatch draws, each at three corners (sigma 2.6 mV
-at tt from five draws), at most 4.5 of the 25 LSB-array units that the start word can
-steer (doc/datasheet.rst). The logic drew 97.2 uW at tt from the gate-level activity of
-its routed netlist, within its 100 uW budget with 2.8 uW to spare.
++0.2 mV on the top plates over five mismatch draws, each at three corners, at most 4.5
+of the 25 LSB-array units that the start word can steer (doc/datasheet.rst). The logic
+drew 97.2 uW at tt from the gate-level activity of its routed netlist, within its
+100 uW budget with 2.8 uW to spare.
 
 This landing forced time points across every comparison (note "Comparator decisions
 followed the time step"), took the model's offset and input gain from decks under the
