@@ -410,12 +410,11 @@ forced across each comparison, and converted a coherent sine in transistors at f
      - The datasheet pooled the offset row's five samples at three corners as fifteen
        draws, where signoff seeds a sample by its number alone.
      - minor
-     - The datasheet reports five draws, each at three corners, and their means; five
-       draws do not give the offset's spread, which has not been characterised. The
-       mean stayed near -3.9 mV once the decisions were resolved in time, and is not
-       explained. The draws depend on the ngspice init file that signoff names
-       (SPICE_USERINIT_DIR): sample 1 at tt reads -4.905 mV with it and -0.964 mV
-       without it.
+     - The datasheet reports five draws, each at three corners, and their means, with
+       no spread. The mean stayed near -3.9 mV once the decisions were resolved in
+       time, and is not explained. The draws depend on the ngspice init file that
+       signoff names (SPICE_USERINIT_DIR): sample 1 at tt reads -4.905 mV with it and
+       -0.964 mV without it.
      - datasheet, section "Comparator offset"; offset bench (row offset_in_start_reach)
    * - F4
      - The cal bench at ff recovered 7 against the DAC's 6, although the staircase step
